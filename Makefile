@@ -1,0 +1,48 @@
+PYTHON ?= python3
+VENV := .venv
+VENV_PYTHON := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+KITS := sky130
+NETLISTS := $(foreach kit,$(KITS),build/netlist/lna_$(kit).spice)
+LAYOUTS := $(foreach kit,$(KITS),build/gds/lna_$(kit).gds)
+
+.PHONY: all install netlist layout signoff pytest test clean
+
+all: install netlist layout signoff
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --upgrade pip
+	$(VENV_PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+netlist: $(NETLISTS)
+
+# xschem writes the netlist with the sizes as expressions, and kouzin puts in the numbers
+.SECONDEXPANSION:
+build/netlist/lna_%.spice: xschem/$$*/lna_$$*.sch xschem/$$*/lna_$$*.sym xschem/xschemrc sizes/%.spice kouzin/netlist.py kouzin/sizes.py
+	mkdir -p build/netlist "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N lna_$*.raw.spice xschem/$*/lna_$*.sch
+	$(PYTHON) -m kouzin.netlist sizes/$*.spice build/netlist/lna_$*.raw.spice -o $@
+
+layout: $(LAYOUTS)
+
+build/gds/lna_%.gds: $(VENV)/.installed sizes/%.spice $(wildcard layout/*.py) kouzin/sizes.py
+	mkdir -p build/gds
+	$(VENV_PYTHON) layout/lna.py $*
+
+signoff: netlist layout
+	status=0; for kit in $(KITS); do signoff run signoff/lna_$$kit.toml || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+pytest: install netlist layout
+	$(VENV_PYTHON) -m pytest -q
+
+test: pytest signoff
+
+clean:
+	rm -rf build

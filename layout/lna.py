@@ -1,0 +1,468 @@
+import importlib
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+here = Path(__file__).resolve().parent
+root = here.parent
+sys.path[:0] = [str(root), str(here)]
+
+import primitives as draw  # noqa: E402
+from primitives import Canvas, Pin, rect  # noqa: E402
+from kouzin import sizes as sizes_file  # noqa: E402
+
+PAD = 60.0
+PAD_GAP = 16.0
+NECK = (4.0, 6.0)
+BUS = 3.0
+SPINE = 1.5
+TRACK = 0.5
+PITCH = 1.0
+STUB = 0.5
+CLEAR = 1.5
+
+
+def square(x, y, side=STUB):
+    return rect(x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+class Router:
+    """met3 verticals to met4 tracks. Every met3 shape is kept with its net, and a new one goes only where it
+    clears the other nets by the met3 space, or by more where an obstacle asks for it."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.taken = []
+        self.tracks = {}
+
+    def obstacle(self, box, net, space=0.3, solid=True):
+        self.taken.append((box, net, space, solid))
+
+    def clear(self, box, net):
+        for other, other_net, space, solid in self.taken:
+            # a net shares its own column only exactly, because offset via3 arrays merge into odd cuts
+            if other_net == net and net is not None and (solid or abs(other.left - box.left) < 1e-6 and abs(other.right - box.right) < 1e-6):
+                continue
+            gap = space - 0.001
+            if box.enlarged(gap, gap).overlaps(other):
+                return False
+        return True
+
+    def metal3(self, box, net):
+        self.canvas.box("met3", box)
+        self.taken.append((box, net, 0.3, False))
+
+    def track(self, name, net, y):
+        self.tracks[name] = {"net": net, "y": y, "low": None, "high": None}
+
+    def extend(self, name, x):
+        track = self.tracks[name]
+        track["low"] = x if track["low"] is None else min(track["low"], x)
+        track["high"] = x if track["high"] is None else max(track["high"], x)
+
+    def draw_tracks(self):
+        for name, track in self.tracks.items():
+            if track["low"] is not None:
+                y = track["y"]
+                self.canvas.box("met4", rect(track["low"] - TRACK / 2, y - TRACK / 2, track["high"] + TRACK / 2, y + TRACK / 2))
+
+    def points(self, pin, near=None):
+        """Centres for a stack on pin, nearest to near (or to the pin's centre) first."""
+        box, half = pin.box, STUB / 2
+        near = near or box.center()
+        xs = self.steps(box.left + half, box.right - half)
+        ys = self.steps(box.bottom + half, box.top - half)
+        if not xs:
+            xs = [self.canvas.snap(box.center().x)]
+        if not ys:
+            ys = [self.canvas.snap(box.center().y)]
+        return sorted([(x, y) for x in xs for y in ys], key=lambda point: (abs(point[0] - near.x) + abs(point[1] - near.y)))
+
+    def steps(self, low, high, step=0.1):
+        if high < low - 1e-9:
+            return []
+        count = int((high - low) / step + 1e-6)
+        return [self.canvas.snap(low + index * step) for index in range(count + 1)] + [self.canvas.snap(high)]
+
+    def to_track(self, net, pin, name, near=None):
+        """Stack up from pin to met3, run met3 to the track and drop a via3 onto it. Returns the x used."""
+        y_track = self.tracks[name]["y"]
+        box = pin.box
+        # same-net columns over the pin first
+        shared = [(self.canvas.snap(other.center().x), self.canvas.snap(min(max(box.center().y, box.bottom + STUB / 2), box.top - STUB / 2)))
+                  for other, other_net, _, solid in self.taken
+                  if other_net == net and not solid and abs(other.width() - STUB) < 1e-6 and box.left - 0.1 <= other.center().x <= box.right + 0.1]
+        for x, y in shared + self.points(pin, near):
+            run = rect(x - STUB / 2, min(y, y_track) - STUB / 2, x + STUB / 2, max(y, y_track) + STUB / 2)
+            if self.clear(run, net):
+                if pin.layer != "met3":
+                    self.canvas.stack(square(x, y), pin.layer, "met3")
+                self.metal3(run, net)
+                self.canvas.stack(square(x, y_track), "met3", "met4")
+                self.extend(name, x)
+                return x
+        raise RuntimeError(f"no free way from {pin} to the {name} track")
+
+    def link(self, net, lower, upper, xs):
+        """A met3 vertical joining two tracks of one net, at the first free x of xs."""
+        y0, y1 = self.tracks[lower]["y"], self.tracks[upper]["y"]
+        for x in xs:
+            run = rect(x - STUB / 2, y0 - STUB / 2, x + STUB / 2, y1 + STUB / 2)
+            if self.clear(run, net):
+                self.metal3(run, net)
+                for name in (lower, upper):
+                    self.canvas.stack(square(x, self.tracks[name]["y"]), "met3", "met4")
+                    self.extend(name, x)
+                return x
+        raise RuntimeError(f"no free x to join {lower} and {upper}")
+
+
+def place_row(top, parts, x, y, gaps):
+    """Place canvases left to right from x, each with its local y = 0 at y; returns their pins."""
+    placed = []
+    for index, canvas in enumerate(parts):
+        left = x + (gaps[index - 1] if index else 0)
+        pins = top.place(canvas, left - canvas.bounds().left, y)
+        placed.append(pins)
+        x = pins["bounds"].box.right
+    return placed
+
+
+def union(boxes):
+    found = db.DBox()
+    for box in boxes:
+        found += box
+    return found
+
+
+# bias devices: name, kind, finger width, length, fingers, drain, gate, source
+# resistors give bottom end, None, top end
+# vbn devices left and vcas devices right, under their capacitors
+BIAS = [
+    ("mr", "n", "m1_wf", "m1_l", "1", "vbn", "vbn", "VSS"),
+    ("mp4", "p", "mp_w", "mp_l", "1", "vbn", "vbp", "VDD"),
+    ("mp1", "p", "mp_w", "mp_l", "1", "vbp", "vbp", "VDD"),
+    ("mp2", "p", "mp_w", "mp_l", "mp2_nf", "ncore", "vbp", "np"),
+    ("ms3", "p", "msp_w", "msp_l", "1", "st", "VSS", "VDD"),
+    ("mp3", "p", "mp_w", "mp_l", "1", "vcas", "vbp", "VDD"),
+    ("rb", "r", "rb_w", "rb_l", None, "np", None, "VDD"),
+    ("mn1", "n", "mn_w", "mn_l", "1", "ncore", "ncore", "VSS"),
+    ("mn2", "n", "mn_w", "mn_l", "1", "vbp", "ncore", "VSS"),
+    ("ms1", "n", "ms_w", "ms_l", "1", "vbp", "st", "VSS"),
+    ("ms2", "n", "ms_w", "ms_l", "1", "st", "vcas", "VSS"),
+    ("mc", "n", "mc_w", "mc_l", "1", "vcas", "vcas", "nc"),
+    ("rc", "r", "rc_w", "rc_l", None, "nc", None, "VSS"),
+]
+FOLD = 20.0
+WELL_MARGIN = 0.4
+
+
+def bias_cell(canvas, router, kit, sizes, above_last):
+    """The bias cell at the origin of its own canvas: a row of devices with the PMOS in an n-well ring, a
+    substrate ring round all, and a channel of met4 tracks below the ring and one above. Sources and bottom
+    resistor ends go to the channel below, drains, gates and top ends to the one above. above_last are nets
+    wanted outside above the cell, in the order of their tracks upwards."""
+    layout = canvas.layout
+    parts, kinds, nets = [], [], []
+    for name, kind, width, length, fingers, *ends in BIAS:
+        width, length = sizes_file.evaluate(width, sizes), sizes_file.evaluate(length, sizes)
+        if kind == "r":
+            parts.append(draw.poly_resistor(layout, kit, name, width, length))
+        else:
+            count = round(sizes_file.evaluate(fingers, sizes))
+            parts.append(draw.transistor(layout, kit, name, kind, width, length, count, most=FOLD))
+        kinds.append(kind)
+        nets.append(ends)
+    # room for the well ring and resistor spacing
+    well_side = WELL_MARGIN + kit.licon + 2 * kit.licon_in_tap_end + kit.nwell_past_ntap
+    gaps = []
+    for pair in zip(kinds, kinds[1:]):
+        gap = 1.4
+        if "p" in pair and len(set(pair)) > 1:
+            gap = well_side + max(kit.ndiff_to_nwell, kit.resistor_to_diff) + 1.0
+        if "r" in pair:
+            gap = max(gap, kit.resistor_to_diff + 2.0)
+        gaps.append(gap)
+    placed = place_row(canvas, parts, 0, 0, gaps)
+
+    wells = union(pins["bounds"].box for pins, kind in zip(placed, kinds) if kind == "p")
+    well = draw.guard_ring(canvas, "nwell", wells.enlarged(WELL_MARGIN, WELL_MARGIN))
+    everything = union([pins["bounds"].box for pins in placed] + [well["ring"].box.enlarged(kit.nwell_past_ntap, kit.nwell_past_ntap)])
+    ring = draw.guard_ring(canvas, "substrate", everything.enlarged(0.55, 0.55))
+    outer = ring["ring"].box
+
+    below, above = ["VSS", "VDD"], ["VSS", "VDD"]
+    for kind, (drain, gate, source) in zip(kinds, nets):
+        below.append(drain if kind == "r" else source)
+        above += [source] if kind == "r" else [drain, gate]
+    below = list(dict.fromkeys(below))
+    above = [net for net in dict.fromkeys(above) if net not in above_last] + list(above_last)
+    for index, net in enumerate(below):
+        router.track(f"below_{net}", net, canvas.snap(outer.bottom - PITCH - index * PITCH))
+    for index, net in enumerate(above):
+        router.track(f"above_{net}", net, canvas.snap(outer.top + PITCH + index * PITCH))
+
+    for kind, (drain, gate, source), pins in zip(kinds, nets, placed):
+        if kind == "r":
+            router.to_track(drain, pins["bottom"], f"below_{drain}")
+            router.to_track(source, pins["top"], f"above_{source}")
+            continue
+        router.to_track(source, pins["source"], f"below_{source}")
+        router.to_track(drain, pins["drain"], f"above_{drain}")
+        router.to_track(gate, pins["gate"], f"above_{gate}")
+    router.to_track("VSS", ring["ring_bottom"], "below_VSS")
+    router.to_track("VSS", ring["ring_top"], "above_VSS")
+    router.to_track("VDD", well["ring_bottom"], "below_VDD")
+    router.to_track("VDD", well["ring_top"], "above_VDD")
+
+    # cross links left of the ring
+    x = outer.left - 0.3 - STUB / 2
+    for net in below:
+        if net in above and net not in ("VSS", "VDD"):
+            router.link(net, f"below_{net}", f"above_{net}", [canvas.snap(x)])
+            x -= PITCH
+    return outer
+
+
+def shifted(router, other, dx, dy):
+    """Take over other's met3 shapes and tracks, moved by (dx, dy)."""
+    for box, net, space, solid in other.taken:
+        router.obstacle(box.moved(dx, dy), net, space, solid)
+    for name, track in other.tracks.items():
+        router.tracks[name] = {"net": track["net"], "y": track["y"] + dy,
+                               "low": None if track["low"] is None else track["low"] + dx,
+                               "high": None if track["high"] is None else track["high"] + dx}
+
+
+def hook(top, head, capm):
+    """A resistor head up to met4, then across and into the top plate of a capacitor beside it."""
+    x, y = head.center().x, head.center().y
+    top.stack(square(x, y), "met1", "met4")
+    inside = capm.left + 1.0 if capm.left > x else capm.right - 1.0
+    top.box("met4", rect(x, y - STUB / 2, inside, y + STUB / 2))
+    reach = min(max(y, capm.bottom + 1.0), capm.top - 1.0)
+    top.box("met4", rect(inside - STUB / 2, min(y, reach) - STUB / 2, inside + STUB / 2, max(y, reach) + STUB / 2))
+
+
+def strap(top, layer, x0, x1, y, width=0.8):
+    return top.box(layer, rect(x0, y - width / 2, x1, y + width / 2))
+
+
+def vias(top, cut, area):
+    """A cut array in area, inset by the larger enclosure of the cut."""
+    size, space, below, above = top.kit.cut_rules[cut]
+    inset = max(below, above)
+    top.cuts(cut, area.enlarged(-inset, -inset), size, space)
+
+
+def build(kit_name, sizes_path):
+    kit = importlib.import_module(kit_name)
+    sizes = sizes_file.read(sizes_path)
+    if round(sizes["m1_nf"]) != round(sizes["m2_nf"]) or abs(sizes["m1_wf"] - sizes["m2_wf"]) > 1e-9:
+        raise ValueError("rf_pair stacks M2 on M1 finger by finger, so m1_nf, m2_nf and m1_wf, m2_wf must agree")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = Canvas(layout, kit, f"lna_{kit_name}")
+    router = Router(top)
+
+    # pads and necks
+    ls = top.place(draw.pad(layout, kit, "pad_ls", PAD, *NECK, PAD - NECK[1] / 2 - 2.0), 0, 0)
+    rfin = top.place(draw.pad(layout, kit, "pad_rfin", PAD, *NECK, NECK[1] / 2 + 2.0), 0, PAD + PAD_GAP)
+    top.label("met5", "LS", PAD / 2, PAD / 2)
+    top.label("met5", "RFIN", PAD / 2, PAD + PAD_GAP + PAD / 2)
+    ls_neck, rfin_neck = ls["neck"].box, rfin["neck"].box
+    for neck in (ls_neck, rfin_neck):
+        vias(top, "via3", neck)
+        top.box("met3", neck)
+    ls_bus = (ls_neck.top - BUS, ls_neck.top)
+    rfin_bus = (rfin_neck.bottom, rfin_neck.bottom + BUS)
+
+    # esd diodes in their rings
+    area, perimeter = sizes["esd_area"], sizes["esd_perim"]
+    diodes = {}
+    for name, kind in (("xdn", "n"), ("xdp", "p"), ("xdsn", "n"), ("xdsp", "p")):
+        canvas = draw.diode_strip(layout, kit, name, kind, area, perimeter, "met3")
+        draw.enclose(canvas, "substrate" if kind == "n" else "nwell", 0.3)
+        diodes[name] = canvas
+    vss_spine = (ls_neck.left + 1.0, ls_neck.left + 1.0 + SPINE)
+    placed = {}
+    for names, high in ((("xdn", "xdp"), True), (("xdsn", "xdsp"), False)):
+        x = vss_spine[1] + 1.5
+        for name in names:
+            box = diodes[name].bounds()
+            bottom = rfin_bus[1] + 1.0 if high else ls_bus[0] - 1.0 - box.height()
+            placed[name] = top.place_box(diodes[name], x, bottom)
+            x = placed[name]["ring"].box.right + (kit.nwell_past_ntap if name.endswith("p") else 0) + 1.2
+    vdd_spine = (x, x + SPINE)
+    for name, bus in (("xdn", rfin_bus), ("xdp", rfin_bus), ("xdsn", ls_bus), ("xdsp", ls_bus)):
+        strip = placed[name]["strip"].box
+        top.box("met3", rect(strip.left, bus[0], strip.right, strip.bottom) if bus is rfin_bus else rect(strip.left, strip.top, strip.right, bus[1]))
+    for name, spine, side in (("xdn", vss_spine, "ring_left"), ("xdsn", vss_spine, "ring_left"),
+                              ("xdp", vdd_spine, "ring_right"), ("xdsp", vdd_spine, "ring_right")):
+        ring = placed[name][side].box
+        y = ring.center().y
+        strap(top, "met1", min(spine[0], ring.left), max(spine[1], ring.right), y)
+        vias(top, "via1", rect(spine[0], y - 0.4, spine[1], y + 0.4))
+
+    # rf row
+    middle = (ls_bus[1] + rfin_bus[0]) / 2
+    cex_canvas = draw.mim(layout, kit, "cex", sizes["cex_w"], sizes["cex_l"])
+    pair_canvas = draw.rf_pair(layout, kit, "rf_pair", round(sizes["m1_nf"]), sizes["m1_wf"], sizes["m1_l"], sizes["m2_l"])
+    draw.enclose(pair_canvas, "substrate", 0.4)
+    box = pair_canvas.bounds()
+    pair = top.place_box(pair_canvas, vdd_spine[1] + CLEAR + cex_canvas.bounds().width() + 2.5, middle - box.height() / 2)
+    source, drain = pair["source"].box, pair["drain"].box
+    gate1, gate2 = pair["gate1"].box, pair["gate2"].box
+    gate_bus = (pair["ring"].box.top + 0.6, pair["ring"].box.top + 0.6 + 1.0)
+    if gate_bus[1] > rfin_bus[0] - 0.4:
+        raise RuntimeError("the rf pair is too tall for the gap between the pads")
+    box = cex_canvas.bounds()
+    cex = top.place_box(cex_canvas, vdd_spine[1] + CLEAR, (pair["ring"].box.bottom + gate_bus[0]) / 2 - box.height() / 2)
+    plate, capm = cex["bottom"].box, cex["top"].box
+    top.box("met3", rect(plate.left, ls_bus[0], plate.right, plate.bottom))
+    top.box("met4", rect(capm.left, capm.top, capm.right, gate_bus[1]))
+    router.obstacle(plate, "LS", kit.capm_to_met3)
+
+    # LS to the source band
+    x = gate1.center().x
+    top.box("met2", rect(gate1.left, source.bottom, source.left, source.top))
+    y = source.center().y
+    top.stack(square(x, y), "met2", "met3")
+    top.box("met3", rect(x - STUB / 2, ls_bus[0], x + STUB / 2, y + STUB / 2))
+    top.box("met3", rect(ls_neck.left, ls_bus[0], x + STUB / 2, ls_bus[1]))
+    router.obstacle(rect(ls_neck.left, ls_bus[0], x + STUB / 2, y + STUB / 2), "LS")
+
+    # gate bus
+    y = gate1.top - STUB / 2
+    top.stack(square(x, y), "met1", "met4")
+    router.obstacle(square(x, y), "gate")
+    top.box("met4", rect(x - STUB / 2, y - STUB / 2, x + STUB / 2, gate_bus[1]))
+    top.box("met4", rect(capm.left, gate_bus[0], x + STUB / 2, gate_bus[1]))
+
+    # pair ring to the VSS spine
+    ring = pair["ring_left"].box
+    y = ring.center().y
+    strap(top, "met1", vss_spine[0], ring.right, y)
+    vias(top, "via1", rect(vss_spine[0], y - 0.4, vss_spine[1], y + 0.4))
+
+    # RL on the drain band
+    rl_canvas = draw.poly_resistor(layout, kit, "rl", sizes["rl_w"], sizes["rl_l"])
+    head = rl_canvas.pins["top"].box
+    rl = top.place(rl_canvas, pair["ring"].box.right + CLEAR - rl_canvas.bounds().left, drain.center().y - head.center().y)
+    head = rl["top"].box
+    top.box("met2", rect(drain.right, drain.bottom, head.right, drain.top))
+    vias(top, "via1", rect(head.left, max(drain.bottom, head.bottom), head.right, min(drain.top, head.top)))
+    rfout = rect(head.left, drain.bottom, head.right, drain.top)
+
+    # RP, Cc, RG and the decoupling capacitors
+    rp_canvas = draw.poly_resistor(layout, kit, "rp", sizes["rp_w"], sizes["rp_l"])
+    rp = top.place_box(rp_canvas, vdd_spine[1] + CLEAR, rfin_bus[1] + 0.6)
+    bottom = rp["bottom"].box
+    x, y = bottom.center().x, bottom.center().y
+    top.stack(square(x, y), "met1", "met3")
+    top.box("met3", rect(x - STUB / 2, rfin_bus[0], x + STUB / 2, y + STUB / 2))
+    head = rp["top"].box
+    y = head.center().y
+    spine_top = y + 0.4
+    strap(top, "met1", vss_spine[0], head.right, y)
+    vias(top, "via1", rect(vss_spine[0], y - 0.4, vss_spine[1], y + 0.4))
+    top.box("met2", rect(vss_spine[0], 0, vss_spine[1], spine_top))
+    top.box("met2", rect(vdd_spine[0], 0, vdd_spine[1], max(placed["xdp"]["ring"].box.top, placed["xdsp"]["ring"].box.top)))
+
+    cc_canvas = draw.mim(layout, kit, "cc", sizes["cc_w"], sizes["cc_l"])
+    cc = top.place_box(cc_canvas, rp["bounds"].box.right + 2.0, rfin_bus[0])
+    plate, capm = cc["bottom"].box, cc["top"].box
+    router.obstacle(plate, "RFIN", kit.capm_to_met3)
+    top.box("met3", rect(rfin_neck.left, rfin_bus[0], plate.left, rfin_bus[1]))
+    router.obstacle(rect(rfin_neck.left, rfin_bus[0], plate.left, rp["bottom"].box.top), "RFIN")
+    x = pair["gate1"].box.center().x
+    top.box("met4", rect(x - 0.5, gate_bus[0], x + 0.5, capm.bottom + 0.5))
+
+    rg_canvas = draw.poly_resistor(layout, kit, "rg", sizes["rg_w"], sizes["rg_l"])
+    rg = top.place_box(rg_canvas, plate.right + 2.0, capm.bottom)
+    hook(top, rg["bottom"].box, capm)
+    for end, net in (("bottom", "gate"), ("top", "vbn")):
+        router.obstacle(square(rg[end].box.center().x, rg[end].box.center().y), net)
+
+    cdn_canvas = draw.mim(layout, kit, "cdn", sizes["cdec_w"], sizes["cdec_l"])
+    cdc_canvas = draw.mim(layout, kit, "cdc", sizes["cdec_w"], sizes["cdec_l"])
+    cdn = top.place_box(cdn_canvas, rg["bounds"].box.right + 2.0, plate.bottom)
+    cdc = top.place_box(cdc_canvas, cdn["bottom"].box.right, plate.bottom)
+    decap = cdn["bottom"].box + cdc["bottom"].box
+    router.obstacle(decap, "VSS", kit.capm_to_met3)
+    hook(top, rg["top"].box, cdn["top"].box)
+
+    # bias cell under the LS bus
+    bias = Canvas(layout, kit, "bias")
+    bias_router = Router(bias)
+    bias_cell(bias, bias_router, kit, sizes, ["vcas", "vbn"])
+    highest = max(track["y"] for track in bias_router.tracks.values())
+    dx = top.snap(vdd_spine[1] + CLEAR - bias.bounds().left)
+    dy = top.snap(min(ls_bus[0], pair["ring"].box.bottom, rl["bottom"].box.bottom) - 1.5 - highest)
+    top.place(bias, dx, dy)
+    shifted(router, bias_router, dx, dy)
+    if bias.bounds().bottom + dy < 0:
+        raise RuntimeError("the bias cell is too tall for the space under the LS bus")
+
+    # VDD spine and RL
+    for name in ("above_VDD", "below_VDD"):
+        track = router.tracks[name]
+        top.stack(rect(vdd_spine[0], track["y"] - 0.4, vdd_spine[1], track["y"] + 0.4), "met2", "met4")
+        router.extend(name, (vdd_spine[0] + vdd_spine[1]) / 2)
+    router.to_track("VDD", rl["bottom"], "above_VDD")
+
+    # pair ring and G2 riser
+    router.to_track("VSS", pair["ring_bottom"], "above_VSS")
+    riser = Pin("met1", rect(gate2.left, drain.top + 0.4, gate2.right, gate2.top))
+    router.to_track("vcas", riser, "above_vcas")
+
+    # decoupling plate to VSS
+    edge = Pin("met3", rect(decap.left + 1.0, decap.bottom, decap.right - 1.0, decap.bottom + STUB))
+    router.to_track("VSS", edge, "above_VSS", near=db.DPoint(decap.left, decap.bottom))
+
+    # vbn and vcas up into their capacitors
+    vbn, vcas = router.tracks["above_vbn"], router.tracks["above_vcas"]
+    x_vbn = top.snap(cdn["top"].box.center().x)
+    router.extend("above_vbn", x_vbn)
+    top.box("met4", rect(x_vbn - TRACK / 2, vbn["y"], x_vbn + TRACK / 2, cdn["top"].box.bottom + 0.5))
+    capm = cdc["top"].box
+    for x_vcas in router.steps(capm.left + 1.0, capm.right - 1.0, 0.5):
+        if x_vcas - 1.0 > vbn["high"]:
+            break
+    else:
+        raise RuntimeError("no way up from vcas into its capacitor")
+    router.extend("above_vcas", x_vcas)
+    top.box("met4", rect(x_vcas - TRACK / 2, vcas["y"], x_vcas + TRACK / 2, capm.bottom + 0.5))
+
+    router.draw_tracks()
+
+    # ports
+    right = top.bounds().right
+    rfout = top.box("met2", rect(rfout.left, rfout.bottom, right, rfout.top))
+    pin = rect(right - 1.0, rfout.bottom, right, rfout.top)
+    top.pin_shape("met2", pin)
+    top.label("met2", "RFOUT", pin.center().x, pin.center().y)
+    for net, spine in (("VSS", vss_spine), ("VDD", vdd_spine)):
+        pin = rect(spine[0], 0, spine[1], 1.0)
+        top.pin_shape("met2", pin)
+        top.label("met2", net, pin.center().x, pin.center().y)
+    return layout, top
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: lna.py KIT", file=sys.stderr)
+        return 2
+    kit_name = argv[1]
+    layout, top = build(kit_name, root / "sizes" / f"{kit_name}.spice")
+    out = root / "build" / "gds" / f"lna_{kit_name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    box = top.bounds()
+    print(f"wrote {out}: {top.cell.name}, {box.width():.2f} x {box.height():.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

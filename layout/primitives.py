@@ -1,0 +1,412 @@
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+
+
+@dataclass
+class Pin:
+    layer: str
+    box: db.DBox
+
+    def moved(self, dx, dy):
+        return Pin(self.layer, self.box.moved(dx, dy))
+
+
+def rect(x0, y0, x1, y1):
+    return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+class Canvas:
+    """One cell, drawn in um on the kit's grid, with its named pins."""
+
+    def __init__(self, layout, kit, name):
+        self.layout, self.kit = layout, kit
+        self.cell = layout.create_cell(name)
+        self.pins = {}
+
+    def snap(self, value):
+        return round(round(value / self.kit.grid) * self.kit.grid, 4)
+
+    def snap_down(self, value):
+        return round(math.floor(value / self.kit.grid + 1e-6) * self.kit.grid, 4)
+
+    def snap_up(self, value):
+        return round(math.ceil(value / self.kit.grid - 1e-6) * self.kit.grid, 4)
+
+    def index(self, layer):
+        return self.layout.layer(*self.kit.layers[layer])
+
+    def box(self, layer, area):
+        area = db.DBox(self.snap(area.left), self.snap(area.bottom), self.snap(area.right), self.snap(area.top))
+        self.cell.shapes(self.index(layer)).insert(area)
+        return area
+
+    def cuts(self, cut, area, size=None, space=None):
+        """Fill area with an array of cuts, centred; area is where the cuts may lie."""
+        if size is None:
+            size, space = (self.kit.licon, self.kit.licon_space) if cut == "licon" else self.kit.cut_rules[cut][:2]
+        size_x, size_y = size if isinstance(size, tuple) else (size, size)
+        space_x, space_y = space if isinstance(space, tuple) else (space, space)
+        if area.width() < size_x - 1e-6 or area.height() < size_y - 1e-6:
+            raise ValueError(f"no room for {cut} in {area}")
+        count_x = int((area.width() + space_x + 1e-6) // (size_x + space_x))
+        count_y = int((area.height() + space_y + 1e-6) // (size_y + space_y))
+        left = area.left + self.snap_down((area.width() - count_x * size_x - (count_x - 1) * space_x) / 2)
+        bottom = area.bottom + self.snap_down((area.height() - count_y * size_y - (count_y - 1) * space_y) / 2)
+        for column in range(count_x):
+            for row in range(count_y):
+                x, y = left + column * (size_x + space_x), bottom + row * (size_y + space_y)
+                self.box(cut, rect(x, y, x + size_x, y + size_y))
+        return count_x * count_y
+
+    def stack(self, area, bottom, top):
+        """The metals from bottom to top over area, joined by full arrays of cuts."""
+        names = self.kit.metals[self.kit.metals.index(bottom):self.kit.metals.index(top) + 1]
+        for name in names:
+            self.box(name, area)
+        for lower in names[:-1]:
+            cut = self.kit.cuts[lower]
+            size, space, below, above = self.kit.cut_rules[cut]
+            inset = max(below, above)
+            self.cuts(cut, area.enlarged(-inset, -inset), size, space)
+        return area
+
+    def label(self, metal, text, x, y):
+        number = self.kit.layers[metal][0]
+        self.cell.shapes(self.layout.layer(number, self.kit.label_datatype)).insert(db.DText(text, self.snap(x), self.snap(y)))
+
+    def pin_shape(self, metal, area):
+        number = self.kit.layers[metal][0]
+        self.cell.shapes(self.layout.layer(number, self.kit.pin_datatype)).insert(area)
+
+    def bounds(self):
+        return self.cell.dbbox()
+
+    def place(self, child, x, y):
+        """Place child with its origin at (x, y); returns its pins moved there, and its box as 'bounds'."""
+        x, y = self.snap(x), self.snap(y)
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(x, y)))
+        pins = {name: pin.moved(x, y) for name, pin in child.pins.items()}
+        pins["bounds"] = Pin(None, child.bounds().moved(x, y))
+        return pins
+
+    def place_box(self, child, x, y):
+        """Place child so that its bounding box starts at (x, y)."""
+        box = child.bounds()
+        return self.place(child, x - box.left, y - box.bottom)
+
+
+def implant_ring(canvas, layer, inner, outer):
+    for side in ring_sides(inner, outer):
+        canvas.box(layer, side)
+
+
+def ring_sides(inner, outer):
+    return [rect(outer.left, outer.bottom, outer.right, inner.bottom),
+            rect(outer.left, inner.top, outer.right, outer.top),
+            rect(outer.left, inner.bottom, inner.left, inner.top),
+            rect(inner.right, inner.bottom, outer.right, inner.top)]
+
+
+def guard_ring(canvas, kind, inner):
+    """A closed tap ring around inner, kind 'substrate' (p tap) or 'nwell' (n tap over a well that fills it).
+    Returns its met1: the whole ring and each side."""
+    kit = canvas.kit
+    width = kit.licon + 2 * kit.licon_in_tap_end
+    inner = db.DBox(canvas.snap_down(inner.left), canvas.snap_down(inner.bottom), canvas.snap_up(inner.right), canvas.snap_up(inner.top))
+    outer = inner.enlarged(width, width)
+    sides = ring_sides(inner, outer)
+    for side in sides:
+        for layer in ("tap", "li", "met1"):
+            canvas.box(layer, side)
+        canvas.cuts("licon", side.enlarged(-kit.licon_in_tap_end, -kit.licon_in_tap_end))
+        canvas.cuts("mcon", side.enlarged(-kit.licon_in_tap_end, -kit.licon_in_tap_end))
+    implant = "pimplant" if kind == "substrate" else "nimplant"
+    implant_ring(canvas, implant, inner.enlarged(-kit.implant_enclosure, -kit.implant_enclosure),
+                 outer.enlarged(kit.implant_enclosure, kit.implant_enclosure))
+    if kind == "nwell":
+        canvas.box("nwell", outer.enlarged(kit.nwell_past_ntap, kit.nwell_past_ntap))
+    names = ["ring_bottom", "ring_top", "ring_left", "ring_right"]
+    pins = {name: Pin("met1", side) for name, side in zip(names, sides)}
+    pins["ring"] = Pin("met1", outer)
+    return pins
+
+
+def enclose(canvas, kind, margin):
+    """A guard ring around everything drawn so far."""
+    pins = guard_ring(canvas, kind, canvas.bounds().enlarged(margin, margin))
+    canvas.pins.update(pins)
+    return pins["ring"].box
+
+
+def strip_sides(area, perimeter):
+    """Width and length of a rectangle with the given area and perimeter."""
+    half = perimeter / 2
+    if half * half < 4 * area:
+        raise ValueError(f"no rectangle has area {area} and perimeter {perimeter}")
+    width = (half - math.sqrt(half * half - 4 * area)) / 2
+    return width, half - width
+
+
+def diode_strip(layout, kit, name, kind, area, perimeter, top):
+    """diode_pw2nd_05v5 (kind 'n') or diode_pd2nw_05v5 (kind 'p'): one contacted strip, metal up to top over it."""
+    canvas = Canvas(layout, kit, name)
+    width, length = strip_sides(area, perimeter)
+    width, length = canvas.snap(width), canvas.snap(length)
+    if abs(width * length / area - 1) > 0.005:
+        raise ValueError(f"a {width} x {length} strip misses the diode area {area}")
+    strip = rect(0, 0, width, length)
+    canvas.box("diff", strip)
+    canvas.box("diode", strip)
+    canvas.box("nimplant" if kind == "n" else "pimplant", strip.enlarged(kit.implant_enclosure, kit.implant_enclosure))
+    canvas.cuts("licon", strip.enlarged(-kit.licon_in_diff_end, -kit.licon_in_diff_end))
+    canvas.stack(strip, "li", top)
+    canvas.pins["strip"] = Pin(top, strip)
+    return canvas
+
+
+def pad(layout, kit, name, size, neck_width, neck_height, neck_y):
+    """A met5 pad with its opening, and a neck to its right, centred at neck_y, that drops to met4 beside the pad."""
+    canvas = Canvas(layout, kit, name)
+    plate = rect(0, 0, size, size)
+    canvas.box("met5", plate)
+    canvas.box("pad", plate.enlarged(-kit.pad_met5_past_opening, -kit.pad_met5_past_opening))
+    tab = rect(size, neck_y - neck_height / 2, size + neck_width, neck_y + neck_height / 2)
+    canvas.box("met5", tab)
+    canvas.stack(tab, "met4", "met5")
+    canvas.pins["pad"] = Pin("met5", plate)
+    canvas.pins["neck"] = Pin("met4", tab)
+    return canvas
+
+
+def mim(layout, kit, name, width, length, margin=0.5):
+    """cap_mim_m3_1: capm width by length on a met3 bottom plate, met4 top plate through via3."""
+    canvas = Canvas(layout, kit, name)
+    if min(width, length) < kit.capm_width:
+        raise ValueError(f"{name}: capm {width} x {length} is under {kit.capm_width}")
+    capm = rect(0, 0, width, length)
+    canvas.box("capm", capm)
+    plate = canvas.box("met3", capm.enlarged(max(margin, kit.met3_past_capm), max(margin, kit.met3_past_capm)))
+    inset = kit.capm_past_via3
+    size, space = kit.cut_rules["via3"][:2]
+    canvas.cuts("via3", capm.enlarged(-inset, -inset), size, space)
+    canvas.box("met4", capm)
+    canvas.pins["top"] = Pin("met4", capm)
+    canvas.pins["bottom"] = Pin("met3", plate)
+    return canvas
+
+
+def poly_resistor(layout, kit, name, width, length):
+    """res_high_po: body marker width by length along y, a contact head at each end, met1 on the heads.
+    Magic reports the marker's length as l."""
+    canvas = Canvas(layout, kit, name)
+    if width < kit.resistor_width:
+        raise ValueError(f"{name}: width {width} is under {kit.resistor_width}")
+    body = rect(0, 0, width, length)
+    head = kit.resistor_head
+    poly = rect(0, -head, width, length + head)
+    canvas.box("poly", poly)
+    canvas.box("poly_resistor", body)
+    canvas.box("pimplant", poly.enlarged(kit.resistor_pimplant_past_poly, kit.resistor_pimplant_past_poly))
+    canvas.box("npc", poly.enlarged(kit.resistor_npc_past_poly, kit.resistor_npc_past_poly))
+    implant = poly.enlarged(kit.resistor_implant_past_poly, kit.resistor_implant_past_poly)
+    if implant.width() < kit.resistor_implant_width:
+        grow = canvas.snap_up((kit.resistor_implant_width - implant.width()) / 2)
+        implant = implant.enlarged(grow, 0)
+    canvas.box("resistor_implant", implant)
+    border = kit.resistor_slot_border
+    for end, heads in (("bottom", rect(0, -head, width, 0)), ("top", rect(0, length, width, length + head))):
+        slots = rect(border, heads.bottom if end == "top" else heads.bottom + border, width - border,
+                     heads.top - border if end == "top" else heads.top)
+        canvas.cuts("licon", slots, kit.resistor_slot, (kit.resistor_slot_space, kit.resistor_slot_space))
+        canvas.box("li", heads)
+        inset = kit.cut_rules["mcon"][3]
+        canvas.cuts("mcon", heads.enlarged(-inset, -inset))
+        canvas.box("met1", heads)
+        canvas.pins[end] = Pin("met1", heads)
+    return canvas
+
+
+def _gate_row(canvas, fingers, pieces, edge, direction, distance):
+    """One row of gate contacts beside a diffusion edge: fingers reach the row, pieces join them in it.
+    direction is +1 above the edge, -1 below. Returns the y spans of the met1 strap and of the npc, and the
+    x span of the poly."""
+    kit = canvas.kit
+    contact = (distance, distance + kit.licon)
+    poly = (contact[0] - kit.licon_in_poly, contact[1] + kit.licon_in_poly)
+
+    def span(low, high):
+        return tuple(sorted((edge + direction * low, edge + direction * high)))
+
+    poly_y, contact_y = span(*poly), span(*contact)
+    reach = [fingers[0][0], fingers[-1][1]]
+    for x0, x1 in fingers:
+        canvas.box("poly", rect(x0, edge, x1, edge + direction * poly[1]))
+    for x0, x1 in pieces:
+        least = kit.licon + 2 * kit.licon_in_poly_end
+        if x1 - x0 < least:
+            middle = (x0 + x1) / 2
+            x0, x1 = canvas.snap_down(middle - least / 2), canvas.snap_up(middle + least / 2)
+        canvas.box("poly", rect(x0, poly_y[0], x1, poly_y[1]))
+        reach = [min(reach[0], x0), max(reach[1], x1)]
+        inside = rect(x0 + kit.licon_in_poly_end, contact_y[0], x1 - kit.licon_in_poly_end, contact_y[1])
+        canvas.cuts("licon", inside)
+        canvas.box("li", inside.enlarged(kit.li_past_licon, 0))
+        canvas.cuts("mcon", inside)
+    return span(contact[0] - 0.03, contact[1] + 0.03), span(contact[0] - kit.npc_past_licon, contact[1] + kit.npc_past_licon), reach
+
+
+def gate_distances(kit):
+    """Distances from the diffusion edge to the contacts of the near and the far gate row."""
+    near = max(kit.poly_licon_to_diff, kit.poly_licon_to_pdiff) + 0.03
+    far = near + kit.licon + 2 * kit.licon_in_poly + kit.poly_space
+    return round(near, 4), round(far, 4)
+
+
+def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacted=0.30):
+    """M1 (input) and M2 (cascode) in one diffusion, S G1 C G2 D G2 C G1 S along x.
+
+    Every region is contacted, so that met2 bands over the fingers can strap S (bottom), C (middle) and D (top).
+    Above and below, a near gate row joins each G2 pair and a far row is one poly bar over all G1. G1 meets a
+    met1 riser on the left, G2 one on the right."""
+    canvas = Canvas(layout, kit, name)
+    check_fingers(kit, name, contacted, min(length1, length2))
+    sequence = [("S", None)]
+    for finger in range(fingers):
+        if finger % 2 == 0:
+            sequence += [("G1", length1), ("C", None), ("G2", length2), ("D", None)]
+        else:
+            sequence += [("G2", length2), ("C", None), ("G1", length1), ("S", None)]
+    columns, gates, x = [], [], 0.0
+    for part, length in sequence:
+        if length is None:
+            columns.append((part, x, x + contacted))
+            x += contacted
+        else:
+            gates.append((part, x, x + length))
+            x += length
+    width = canvas.snap(x)
+    diff = rect(0, 0, width, finger_width)
+    canvas.box("diff", diff)
+    canvas.box("nimplant", diff.enlarged(kit.implant_enclosure, kit.implant_enclosure))
+    for _, x0, x1 in gates:
+        canvas.box("poly", rect(x0, -kit.poly_endcap, x1, finger_width + kit.poly_endcap))
+
+    # columns and the three met2 bands
+    via_size, _, _, via_inset = kit.cut_rules["via1"]
+    band_space = 0.3
+    band = canvas.snap_down((finger_width - 2 * band_space) / 3)
+    if band < via_size + 2 * via_inset:
+        raise ValueError(f"fingers of {finger_width} um leave no room for three met2 bands")
+    bands = {"S": (0, band), "C": (band + band_space, 2 * band + band_space), "D": (finger_width - band, finger_width)}
+    for low, high in bands.values():
+        canvas.box("met2", rect(0, low, width, high))
+    metal_width = 0.26
+    for net, x0, x1 in columns:
+        middle = (x0 + x1) / 2
+        canvas.cuts("licon", rect(middle - kit.licon / 2, kit.licon_in_diff_end, middle + kit.licon / 2, finger_width - kit.licon_in_diff_end))
+        canvas.box("li", rect(middle - kit.licon / 2, -0.02, middle + kit.licon / 2, finger_width + 0.02))
+        canvas.cuts("mcon", rect(middle - kit.licon / 2, 0.06, middle + kit.licon / 2, finger_width - 0.06))
+        canvas.box("met1", rect(middle - metal_width / 2, 0, middle + metal_width / 2, finger_width))
+        low, high = bands[net]
+        canvas.cuts("via1", rect(middle - via_size / 2, low + via_inset, middle + via_size / 2, high - via_inset))
+
+    # gate rows, mirrored above and below
+    first = [(x0, x1) for gate, x0, x1 in gates if gate == "G1"]
+    second = [(x0, x1) for gate, x0, x1 in gates if gate == "G2"]
+    pairs = [(second[index][0], second[index + 1][1]) for index in range(0, len(second) - 1, 2)]
+    if len(second) % 2:
+        pairs.append(second[-1])
+    near, far = gate_distances(kit)
+    riser = 0.5
+    left = (-0.4 - riser, -0.4)
+    right = (width + 0.4, width + 0.4 + riser)
+    rows = {}
+    for edge, direction in ((finger_width, 1), (0.0, -1)):
+        near_metal, near_npc, near_reach = _gate_row(canvas, second, pairs, edge, direction, near)
+        far_metal, far_npc, far_reach = _gate_row(canvas, first, [(first[0][0], first[-1][1])], edge, direction, far)
+        canvas.box("met1", rect(near_reach[0], near_metal[0], right[1], near_metal[1]))
+        canvas.box("met1", rect(left[0], far_metal[0], far_reach[1], far_metal[1]))
+        reach = (min(near_reach[0], far_reach[0]) - 0.1, max(near_reach[1], far_reach[1]) + 0.1)
+        canvas.box("npc", rect(reach[0], min(near_npc + far_npc), reach[1], max(near_npc + far_npc)))
+        rows[direction] = (near_metal, far_metal)
+    reach = 0.8
+    gate1 = canvas.box("met1", rect(left[0], rows[-1][1][0] - reach, left[1], rows[1][1][1] + reach))
+    gate2 = canvas.box("met1", rect(right[0], rows[-1][0][0] - reach, right[1], rows[1][0][1] + reach))
+    canvas.pins["gate1"] = Pin("met1", gate1)
+    canvas.pins["gate2"] = Pin("met1", gate2)
+    for net, pin in (("S", "source"), ("C", "cascode"), ("D", "drain")):
+        canvas.pins[pin] = Pin("met2", rect(0, bands[net][0], width, bands[net][1]))
+    return canvas
+
+
+def check_fingers(kit, name, contacted, length):
+    if contacted < max(kit.licon + 2 * kit.licon_to_gate, kit.diff_past_gate) - 1e-9:
+        raise ValueError(f"{name}: contacted regions of {contacted} um are too narrow")
+    if length < kit.poly_width - 1e-9:
+        raise ValueError(f"{name}: length {length} is under {kit.poly_width}")
+
+
+def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None, contacted=0.36):
+    """nfet (kind 'n') or pfet (kind 'p'): gate contacts in a row above the fingers, sources down to a met1 bar,
+    drains up through met2 risers to a met2 bar over the gate row. Fingers wider than most are folded into equal
+    narrower ones. Wells and taps belong to the group."""
+    canvas = Canvas(layout, kit, name)
+    check_fingers(kit, name, contacted, length)
+    if most and finger_width > most + 1e-9:
+        parts = math.ceil(finger_width / most - 1e-9)
+        finger_width, fingers = canvas.snap(finger_width / parts), fingers * parts
+    if finger_width < kit.transistor_width - 1e-9:
+        raise ValueError(f"{name}: finger width {finger_width} is under {kit.transistor_width}")
+    columns, gates, x = [], [], 0.0
+    for index in range(fingers + 1):
+        columns.append(("S" if index % 2 == 0 else "D", x, x + contacted))
+        x += contacted
+        if index < fingers:
+            gates.append((x, x + length))
+            x += length
+    width = canvas.snap(x)
+    diff = rect(0, 0, width, finger_width)
+    canvas.box("diff", diff)
+    canvas.box("nimplant" if kind == "n" else "pimplant", diff.enlarged(kit.implant_enclosure, kit.implant_enclosure))
+    for x0, x1 in gates:
+        canvas.box("poly", rect(x0, -kit.poly_endcap, x1, finger_width + kit.poly_endcap))
+
+    metal_width, bar = 0.26, 0.5
+    via_size, _, _, via_inset = kit.cut_rules["via1"]
+    metal_row, npc, reach = _gate_row(canvas, gates, [(gates[0][0], gates[-1][1])], finger_width, 1, gate_distances(kit)[0])
+    canvas.box("npc", rect(reach[0] - 0.1, npc[0], reach[1] + 0.1, npc[1]))
+    source_bar = (-0.3 - bar, -0.3)
+    drain_bar = (metal_row[1] + 0.3, metal_row[1] + 0.3 + bar)
+    sources, drains = [], []
+    for net, x0, x1 in columns:
+        middle = (x0 + x1) / 2
+        canvas.cuts("licon", rect(middle - kit.licon / 2, kit.licon_in_diff_end, middle + kit.licon / 2, finger_width - kit.licon_in_diff_end))
+        canvas.box("li", rect(middle - kit.licon / 2, -0.02, middle + kit.licon / 2, finger_width + 0.02))
+        canvas.cuts("mcon", rect(middle - kit.licon / 2, 0.06, middle + kit.licon / 2, finger_width - 0.06))
+        column = rect(middle - metal_width / 2, 0, middle + metal_width / 2, finger_width)
+        if net == "S":
+            canvas.box("met1", rect(column.left, source_bar[1], column.right, column.top))
+            sources.append(column)
+        else:
+            canvas.box("met1", column)
+            top = column.top - via_inset
+            canvas.box("via1", rect(middle - via_size / 2, top - via_size, middle + via_size / 2, top))
+            canvas.box("met2", rect(middle - via_size / 2 - via_inset, top - via_size - via_inset, middle + via_size / 2 + via_inset, drain_bar[1]))
+            drains.append(column)
+    source = rect(min(box.left for box in sources), source_bar[0], max(box.right for box in sources), source_bar[1])
+    if source.width() < bar:
+        source = rect(source.right - bar, source.bottom, source.right, source.top)
+    drain = rect(min(box.left for box in drains), drain_bar[0], max(box.right for box in drains), drain_bar[1])
+    if drain.width() < bar:
+        drain = rect(drain.left, drain.bottom, drain.left + bar, drain.top)
+    canvas.box("met1", source)
+    canvas.box("met2", drain)
+    gate = rect(width + 0.6, finger_width + 0.05, width + 0.6 + bar, finger_width + 0.05 + bar)
+    canvas.box("met1", rect(reach[0], metal_row[0], gate.right, metal_row[1]))
+    canvas.box("met1", gate)
+    canvas.pins["gate"] = Pin("met1", gate)
+    canvas.pins["source"] = Pin("met1", source)
+    canvas.pins["drain"] = Pin("met2", drain)
+    return canvas

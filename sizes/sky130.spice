@@ -1,0 +1,14 @@
+* first cut, sized by hand from benches/sky130/op_sweep.sp and the exact input network (docs/sizing-sky130.md)
+.param m1_nf=40 m1_wf=5 m1_l=0.15
+.param m2_nf=40 m2_wf=5 m2_l=0.15
+.param cex_w=4 cex_l=4 cc_w=32 cc_l=32 rp_w=0.35 rp_l=40
+.param rl_w=5.73 rl_l=2.2
+.param rg_w=0.35 rg_l=20
+.param rb_w=0.69 rb_l=2
+.param mn_w=10 mn_l=1 mp2_nf=4
+.param mp_w=40 mp_l=1
+.param mc_w=4 mc_l=1 rc_w=0.69 rc_l=12
+.param ms_w=1 ms_l=0.5 msp_w=0.42 msp_l=8
+.param esd_area=42 esd_perim=59
+.param cdec_w=30 cdec_l=30
+.param lg_nh=12.5 ls_nh=1 wire_mm=1

@@ -1,0 +1,36 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+root = Path(__file__).resolve().parent.parent
+netlist = root / "build" / "netlist" / "lna_sky130.spice"
+
+
+def oxide_voltage(netlist_path, folder):
+    deck = (root / "tests" / "cases" / "ls_esd_path.sp").read_text()
+    deck = deck.replace("SIZES", str(root / "sizes" / "sky130.spice")).replace("NETLIST", str(netlist_path))
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = re.findall(r"^oxide_v = (\S+)$", result.stdout, re.MULTILINE)
+    assert len(found) == 1, result.stdout
+    return float(found[0])
+
+
+def test_ls_diodes_clamp_the_gate_oxide(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is missing"
+    assert netlist.exists(), "build the netlist first (make netlist)"
+    assert oxide_voltage(netlist, tmp_path) < 1.5
+
+
+def test_without_ls_diodes_the_oxide_takes_the_discharge(tmp_path):
+    text = netlist.read_text()
+    lines = [line for line in text.splitlines() if not re.match(r"(?i)^x\S*\s+vss\s+ls\s|^x\S*\s+ls\s+vdd\s", line)]
+    assert len(lines) == len(text.splitlines()) - 2, "expected one LS diode to each rail"
+    copy = tmp_path / "no_ls_diodes.spice"
+    copy.write_text("\n".join(lines) + "\n")
+    assert oxide_voltage(copy, tmp_path) > 5.0

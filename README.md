@@ -1,0 +1,37 @@
+# kouzin
+
+kouzin sizes, draws and signs off one narrow-band LNA topology on two open PDKs: an inductively degenerated cascode common-source stage whose input is matched to 50 ohm through its own ESD diodes and pad. The builds are lna_sky130 (SKY130, 2.4 GHz, 1.8 V) and lna_sg13g2 (IHP SG13G2, 5.25 GHz, 1.2 V). The product is the Python package kouzin together with the blocks it sizes, each with its sizes file, schematic, layout, benches and sign-off configuration.
+
+The first cut of lna_sky130 stands. The SG13G2 build, the design equations as code and most benches are not built yet; `signoff/pending` lists every open item, and CI prints it.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | installs the Python dependencies in `.venv`, builds the netlists and layouts of every build, and runs signoff on each |
+| `make test` | runs the test suite and sign-off exactly as CI does (`.ci/run` calls it) |
+
+Both run from the repository root and need `PDK_ROOT` pointing at the folder that holds `sky130A` (the Makefile defaults to `/opt/pdk`).
+
+## Tools
+
+These come with the machine and are not installed by the project: ngspice 45, xschem, Magic, Netgen, KLayout and signoff. Python 3.11 with venv is needed for the package and its tests, which install pytest and the klayout module from PyPI.
+
+signoff is the project's sign-off. It builds nothing: it runs the kit's DRC, LVS and extraction on the layouts and simulates the benches on the extracted netlists at every locked corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| kouzin/ | the Python package |
+| sizes/ | the sizes of each build, as `.param` lines |
+| xschem/ | schematics and symbols |
+| benches/ | ngspice decks for each kit, with the board models |
+| layout/ | klayout.db primitives, kit tables and the top script |
+| signoff/ | configurations, copies of the locked limits, the pending list |
+| docs/ | reference notes, the sizing record and the project's review table |
+| tests/ | pytest suite, tests/cases (inputs written here), tests/fixtures (files from elsewhere), tests/faults (patches) |
+
+## CI
+
+`.ci/run` checks for the machine's tools, then calls `make test`, which builds every netlist and layout from source, runs pytest, runs `signoff run` on each build and fails when either fails, and prints `signoff/pending`.
