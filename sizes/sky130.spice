@@ -11,4 +11,4 @@
 .param ms_w=1 ms_l=0.5 msp_w=0.42 msp_l=8
 .param esd_area=42 esd_perim=59
 .param cdec_w=30 cdec_l=30
-.param lg_nh=12.5 ls_nh=1 wire_mm=1
+.param lg_nh=10 ls_nh=1 wire_mm=1

@@ -1,0 +1,30 @@
+# Review table
+
+Each finding of the design review of the plan, and each case of the second review, has a row here naming what covers it now. "None yet" means that no test or run covers it, and the part stands in `signoff/pending`.
+
+## Design review of the plan
+
+| Finding | Covered by | State |
+|---|---|---|
+| DR-1 gain ceiling on SG13G2 | The SKY130 diodes are drawn at 42 um2 and 59 um each, above the 35 um2 and 58 um floor, and LVS compares the area with the schematic (`signoff run`, lvs). The ceiling calculation and its curve against Cp are not built. | partly; `open:equations`, `open:build-lna-sg13g2` |
+| DR-2 Eqs. 10, 11 and 13 fail where Cp gives gain | The first cut was sized with the exact admittance of the input branch and Lg from Im(Zin) = 0 (`docs/sizing-sky130.md`). No test holds the exact network against a bench yet. | partly; `open:equations`, `open:bench-zin` |
+| DR-3 SG13G2 antenna-diode models hide their capacitance | None yet. | `open:build-lna-sg13g2` |
+| DR-4 NF referral in ngspice | `tests/test_noise_figure.py` runs the rf bench's noise lines on a matched 3 dB pad at -40, 27 and 125 C and holds 10 log10(1 + T/290) within 0.05 dB. The source and load ports are noiseless and the source noise enters by formula (`docs/benches.md`). | covered |
+| DR-5 constant-gm bias current over corners | The rf bench prints idd_ma at every locked corner and at -40, 27 and 125 C on the extracted netlist, against the 5 mA row. The cascode gate is fed from a bias node. The bias cell is not characterised by kouzin code yet. | partly; `open:equations` |
+| DR-6 start-up of the bias cell is never exercised | The start-up path is drawn (MS1 to MS3). The powerup bench is not built. | `open:bench-powerup` |
+| DR-7 gain word against the locked rows | None yet. | `open:gain-word` |
+| DR-8 planted faults that may not fail their rows | None yet. | the `open:fault-*` rows |
+| DR-9 optimistic noise from the kit models | The block is extracted with capacitance only (parasitics = "c"), so the gate and input routing add no resistance or noise. No datasheet exists yet to state it. | `open:datasheet-sky130` |
+
+## Second review of the plan
+
+| Case | Run that shows it | Outcome |
+|---|---|---|
+| SR-1 Ls has no lower bound | `python docs/calc/second_review.py`: with the exact network the gain rises from 7.8 dB at 1 nH to 12.2 dB at 0.3 nH, S11 below -10 dB throughout, so a search for gain ends at a wire too short to bond. The case holds. | not built yet: the rule is in `docs/planned-parts.md`; the first cut uses one 1 mm wire; `open:sizing-shortest-wire` |
+| SR-2 IIP3 from the weaker IM3 product | The arithmetic of the case (-9 dBm against -11 dBm) holds by inspection. | not built yet: the rule is in `docs/planned-parts.md`; `open:bench-ip3` |
+| SR-3 stability sweep stops below the capacitive region | The rf bench sweeps mu a second time from 7.2 GHz to 1.6 THz, above where the kit model of M1 at its bias loses power gain, and the stability row holds at -40, 27 and 125 C at every corner. | fixed; see the note below |
+| SR-4 hand-over views lack the hidden ESD capacitance | `python docs/calc/second_review.py`: Lg 4.67 nH on the die against 6.49 nH from a view that lacks 60 fF, and S11 -5.3 dB with the latter. The case holds. | not built yet: the rule is in `docs/planned-parts.md`; `open:view-s2p`, `open:view-verilog-a` |
+| SR-5 start-up ramps too fast to need the start-up path | see the powerup note below | not built yet: the rule is in `docs/planned-parts.md`; `open:bench-powerup` |
+| SR-6 the LS pad has no ESD path | `tests/test_ls_esd_path.py`: 1 mA into LS with RFIN and both rails grounded drives LS 165 V above the gate without LS diodes and 0.85 V with them. The case held. | fixed: LS has a diode to VSS and a diode to VDD of the RFIN size, and their capacitance is in the schematic and the layout from this first cut |
+
+The second sweep of SR-3 has a weakness of its own. Near its top S21 vanishes and |S11| approaches 1, so mu approaches 1/|S22| from above, and the least mu of that sweep is a floor set by the output rather than a margin.
