@@ -1,7 +1,7 @@
-* first cut, sized by hand from benches/sky130/op_sweep.sp and the exact input network (docs/sizing-sky130.md)
+* first cut, sized by hand from benches/sky130/op_sweep.sp and the exact input network, Lg and Cex retuned on the extracted cell (docs/sizing-sky130.md)
 .param m1_nf=40 m1_wf=5 m1_l=0.15
 .param m2_nf=40 m2_wf=5 m2_l=0.15
-.param cex_w=4 cex_l=4 cc_w=32 cc_l=32 rp_w=0.35 rp_l=40
+.param cex_w=3 cex_l=3 cc_w=32 cc_l=32 rp_w=0.35 rp_l=40
 .param rl_w=5.73 rl_l=2.2
 .param rg_w=0.35 rg_l=20
 .param rb_w=0.69 rb_l=2
@@ -11,4 +11,4 @@
 .param ms_w=1 ms_l=0.5 msp_w=0.42 msp_l=8
 .param esd_area=42 esd_perim=59
 .param cdec_w=30 cdec_l=30
-.param lg_nh=10 ls_nh=1 wire_mm=1
+.param lg_nh=9.2 ls_nh=1 wire_mm=1

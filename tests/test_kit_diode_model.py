@@ -1,23 +1,16 @@
-import re
-import shutil
-import subprocess
 from pathlib import Path
+
+from kouzin import spice
 
 root = Path(__file__).resolve().parent.parent
 deck = (root / "tests" / "cases" / "pd2nw_high_impedance_node.sp").read_text()
 
 
 def offset(instance, folder, options=""):
-    assert shutil.which("ngspice"), "ngspice is missing"
     text = deck.replace("xd1 a c DIODE area=42 perim=59", instance)
     if options:
         text = text.replace("v1 b 0", f"{options}\nv1 b 0", 1)
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = re.findall(r"^offset_v = (\S+)$", result.stdout, re.MULTILINE)
-    assert len(found) == 1, result.stdout
-    return float(found[0])
+    return spice.values(spice.run(text, folder, "sky130", timeout=120), ["offset_v"])["offset_v"]
 
 
 def test_pw2nd_leaves_the_node_alone(tmp_path):

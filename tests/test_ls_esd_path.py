@@ -1,10 +1,7 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
-import pytest
+from kouzin import spice
 
 root = Path(__file__).resolve().parent.parent
 netlist = root / "build" / "netlist" / "lna_sky130.spice"
@@ -13,16 +10,10 @@ netlist = root / "build" / "netlist" / "lna_sky130.spice"
 def oxide_voltage(netlist_path, folder):
     deck = (root / "tests" / "cases" / "ls_esd_path.sp").read_text()
     deck = deck.replace("SIZES", str(root / "sizes" / "sky130.spice")).replace("NETLIST", str(netlist_path))
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = re.findall(r"^oxide_v = (\S+)$", result.stdout, re.MULTILINE)
-    assert len(found) == 1, result.stdout
-    return float(found[0])
+    return spice.values(spice.run(deck, folder, "sky130", timeout=300), ["oxide_v"])["oxide_v"]
 
 
 def test_ls_diodes_clamp_the_gate_oxide(tmp_path):
-    assert shutil.which("ngspice"), "ngspice is missing"
     assert netlist.exists(), "build the netlist first (make netlist)"
     assert oxide_voltage(netlist, tmp_path) < 1.5
 

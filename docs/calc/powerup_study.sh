@@ -13,7 +13,7 @@ for netlist in with_startup without_startup; do
         mkdir -p "$folder"
         sed -e "s#NETLIST#$work/$netlist.spice#" -e "s/RAMP/$ramp/" -e "s/STEP/$step/" -e "s/at=STOP/at=$probe/" -e "s/STOP/$stop/" \
             -e "s#sizes/sky130.spice#$PWD/sizes/sky130.spice#" docs/calc/powerup_study.sp > "$folder/deck.sp"
-        current=$(cd "$folder" && ngspice -b deck.sp 2>&1 | awk '/^idd_end/ {print $3}')
+        current=$(cd "$folder" && SPICE_USERINIT_DIR="$OLDPWD/benches/sky130" ngspice -b deck.sp 2>&1 | awk '/^idd_end/ {print $3}')
         echo "$netlist ramp $ramp s: idd $current A"
     done
 done

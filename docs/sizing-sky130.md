@@ -29,11 +29,11 @@ Three choices differ from the plan's first sketch, each for a reason found in si
 | ESD diodes | 42 um2, 59 um perimeter each | the floor of 35 um2 and 58 um, as a 1.5 um by 28 um strip |
 | Cp at RFIN, diodes only | 83 fF | ac run of the two diodes at RFIN's 0 V level: 58.8 fF (pw2nd at 0 V) and 23.8 fF (pd2nw at 1.8 V reverse) |
 | Ls | 1 nH, one 1 mm bondwire | the shortest wire that reaches from a die pad to the board |
-| Cex | 4 um by 4 um (about 35 fF) | hand calculation below, then `benches/sky130/match_sweep.sp` |
-| Lg | 12.5 nH, of which 1 nH is the input bondwire | `benches/sky130/match_sweep.sp` |
+| Cex | 3 um by 3 um (about 20 fF) | hand calculation below, `benches/sky130/match_sweep.sp`, then the retune on the extracted cell |
+| Lg | 9.2 nH, an 8.2 nH board part and the 1 nH input bondwire | the retune on the extracted cell; the schematic alone wants 12.5 nH |
 | CC | 32 um by 32 um (about 2 pF) | ten times Cgs + Cex, so its reactance is folded into Lg |
 | RL | res_high_po 5.73 um by 2.2 um (about 200 ohm) | headroom: 0.6 V of drop at 3 mA leaves M2 in saturation at 1.62 V |
-| RB | res_high_po 0.69 um by 2 um | set for about 2.9 mA at tt and at most 5 mA at the hot, high-supply corners (`signoff run`, rf bench, idd_ma) |
+| RB | res_high_po 0.69 um by 2 um | set for about 2.5 mA at tt and 27 C and at most 5 mA at the hot fast corner, which drew 4.66 mA (`signoff run`, rf bench, idd_ma) |
 | RG, RP | res_high_po 0.35 um by 20 um and by 40 um | large against the input network, small against leakage |
 | cascode gate | diode-connected nfet over res_high_po 0.69 um by 12 um | 1.2 to 1.5 V over the corners, which keeps M1's drain near 0.45 V |
 
@@ -58,16 +58,44 @@ Gain falls as Cex grows, and Lg falls with it. A small Cex was taken, because Lg
 
 ### Sweep on the schematic
 
-`ngspice -b benches/sky130/match_sweep.sp`, run from the repository root after `make netlist`, on the xschem netlist with the sizes as expressions, at tt, 27 C and 1.8 V, drew 2.87 mA and gave:
+`SPICE_USERINIT_DIR=benches/sky130 ngspice -b benches/sky130/match_sweep.sp`, run from the repository root after `make netlist` with Cex at 4 um and Lg at 12.5 nH in the sizes file, on the xschem netlist at tt, 27 C and 1.8 V, drew 2.49 mA and gave:
 
 | Cex side | Lg | S11 | S21 |
 |---|---|---|---|
-| 2 um | 12.5 nH | -17.9 dB | 11.42 dB |
-| 3 um | 12.5 nH | -21.8 dB | 11.28 dB |
-| 4 um | 12.0 nH | -20.5 dB | 11.05 dB |
-| 4 um | 12.5 nH | -34.2 dB | 11.07 dB |
-| 4 um | 13.0 nH | -25.0 dB | 11.03 dB |
-| 5 um | 12.5 nH | -25.3 dB | 10.77 dB |
-| 6 um | 12.5 nH | -17.3 dB | 10.37 dB |
+| 2 um | 13.5 nH | -34.6 dB | 11.27 dB |
+| 3 um | 13.0 nH | -37.1 dB | 11.11 dB |
+| 4 um | 12.5 nH | -32.1 dB | 10.88 dB |
+| 5 um | 12.0 nH | -30.8 dB | 10.61 dB |
+| 6 um | 12.0 nH | -24.1 dB | 10.27 dB |
 
-The figures after extraction and over the corners are those of the signoff run, not of this sweep.
+`benches/sky130/.spiceinit` holds the kit's ngspice start-up lines (`ngbehavior=hsa`), which signoff also sets. Without them the corner runs give the same figures, but the mismatch samples draw different values.
+
+### Retune on the extracted cell
+
+Extraction adds about 170 fF at RFIN (pad, routing and the bottom plate of CC), so the schematic's Lg of 12.5 nH sat far from the match on the extracted cell: S11 reached -8.8 dB at ss_lv and -40 C. `docs/calc/retune_extracted.py` re-runs the rf decks that the last `signoff run` wrote, with Lg and Cex altered, over the 18 corner and temperature points (the second sp and the noise run are left out):
+
+| Lg | Cex side | least S21 | greatest S21 | worst S11 |
+|---|---|---|---|---|
+| 8.5 nH | 3 um | 8.43 dB | 11.15 dB | -7.88 dB |
+| 9.0 nH | 3 um | 8.50 dB | 11.34 dB | -9.27 dB |
+| 9.25 nH | 3 um | 8.50 dB | 11.40 dB | -9.74 dB |
+| 9.5 nH | 3 um | 8.48 dB | 11.46 dB | -9.76 dB |
+| 10.0 nH | 3 um | 8.38 dB | 11.51 dB | -9.29 dB |
+| 10.0 nH | 4 um | 8.08 dB | 11.33 dB | -8.80 dB |
+| 9.25 nH | 2.5 um | 8.59 dB | 11.46 dB | -9.71 dB |
+
+This table was made on the signoff run with Lg 9.2 nH and Cex 3 um, by `.venv/bin/python docs/calc/retune_extracted.py --lg 8.5,9,9.25,9.5,10 --cex 3` and `--lg 9.25,10 --cex 2.5,4`. Lg 9.2 nH (an E12 board part of 8.2 nH and the bondwire) and Cex 3 um were taken. A longer RL (`--rl 2.2,3,3.8`) bought 0.3 to 0.5 dB and cost 0.3 V more drop at the hot fast corner, so RL stayed. No Lg brings S11 below -10 dB at ss_lv and -40 C, where M1 draws 1.35 mA: there gm Ls / Ct, the real part at the gate, is too small. The worst S11 and the least S21 both sit at that point, and the gain climbs by about 1 dB from -40 C to 125 C at each corner, because the beta multiplier's current doubles over that range and M1's gm follows it more than the pmos reference's does.
+
+### Mismatch of the bias
+
+`.venv/bin/python docs/calc/retune_extracted.py --corners sample --replica 1,2,4` repeats the 30 mismatch samples at tt with the replica MR and its pmos source MP4 copied 1, 2 and 4 times:
+
+| Replica fingers | least S21 | greatest S21 | S21 sd | idd range |
+|---|---|---|---|---|
+| 1 | 9.43 dB | 11.21 dB | 0.46 dB | 2.02 to 3.05 mA |
+| 2 | 9.61 dB | 11.07 dB | 0.44 dB | 2.17 to 3.00 mA |
+| 4 | 9.48 dB | 10.86 dB | 0.31 dB | 2.22 to 2.98 mA |
+
+The replica is not the main source: the core of the beta multiplier sets most of the spread, and a larger replica costs bias current that the hot fast corner does not have (4.66 mA of 5 mA). The replica stays at one finger. The row s21_mc needs about 1.4 dB more gain at tt, which is the sizing's work, not the bias cell's.
+
+The figures after extraction and over the corners are those of the signoff run, not of these sweeps.
