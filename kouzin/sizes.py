@@ -94,3 +94,19 @@ def read(path):
     if not names:
         raise SizesError(f"{path}: no .param line")
     return names
+
+
+def parameters(text, where="deck"):
+    """The .param lines of a deck or board model, other lines left alone."""
+    names = {}
+    for number_, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped.lower().startswith(".param"):
+            continue
+        body = stripped[len(".param"):]
+        pairs = re.findall(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", body)
+        if not pairs or re.sub(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", "", body).strip():
+            raise SizesError(f"{where}:{number_}: cannot read {stripped!r}")
+        for key, value in pairs:
+            names[key.lower()] = _value(value, names)
+    return names

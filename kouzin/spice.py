@@ -59,9 +59,10 @@ def run(deck, folder, kit, timeout=600):
         raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from stop
     output = done.stdout + done.stderr
     (folder / "deck.out").write_text(output)
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode} in {folder}")
     found = _error.search(output)
+    if done.returncode != 0:
+        reason = f": {found.group(0).strip()!r}" if found else ""
+        raise SpiceError(f"ngspice exited with {done.returncode} in {folder}{reason}")
     if found:
         raise SpiceError(f"ngspice reported {found.group(0).strip()!r} in {folder}")
     return output

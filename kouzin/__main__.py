@@ -1,0 +1,5 @@
+import sys
+
+from kouzin.cli import main
+
+sys.exit(main())

@@ -1,0 +1,264 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kouzin import characterise, network, sizes, spice
+from kouzin.kits import kit as find_kit
+from kouzin.spice import SpiceError
+
+root = Path(__file__).resolve().parent.parent
+TOLERANCE = 0.10
+LEAST_POINTS = 5
+_point = re.compile(r"^zin_point\b(.*)$", re.M)
+
+
+class ZinError(ValueError):
+    pass
+
+
+def bench_path(kit_name):
+    return root / "benches" / find_kit(kit_name).name / "zin.sp"
+
+
+def bench_deck(kit_name):
+    """The zin bench with its includes made absolute, so it can run in any folder."""
+    path = bench_path(kit_name)
+    if not path.is_file():
+        raise ZinError(f"the zin bench is missing: {path}")
+    text = path.read_text()
+    return re.sub(r"(?m)^\.include (?![/$])(\S+)", lambda match: f".include {root / match.group(1)}", text)
+
+
+def read_bench(output):
+    """Operating point of M1 and the Re and Im of Zin against the Cex side, one sweep for each added Cp."""
+    op = spice.values(output, ["m1_gm", "m1_vgs", "m1_vds", "m1_id", "m2_vgs", "m2_vds"])
+    sweeps = {}
+    for line in _point.findall(output):
+        fields = line.split()
+        if len(fields) != 4:
+            raise ZinError(f"cannot read zin_point line {line.strip()!r}")
+        try:
+            added, side, real, imaginary = (sizes.number(field) for field in fields)
+        except sizes.SizesError as bad:
+            raise ZinError(f"cannot read zin_point line {line.strip()!r}") from bad
+        if not all(map(math.isfinite, (added, side, real, imaginary))):
+            raise ZinError(f"zin_point line is not finite: {line.strip()!r}")
+        sweep = sweeps.setdefault(added, {})
+        if side in sweep:
+            raise ZinError(f"side {side:g} um appears twice in the sweep with {added:g} F added")
+        sweep[side] = complex(real, imaginary)
+    if len(sweeps) != 2:
+        raise ZinError(f"expected two sweeps (as drawn and with Cp added), found {len(sweeps)}")
+    for added, sweep in sweeps.items():
+        if len(sweep) < LEAST_POINTS:
+            raise ZinError(f"the sweep with {added:g} F added has {len(sweep)} points, fewer than {LEAST_POINTS}")
+    return op, {added: dict(sorted(sweep.items())) for added, sweep in sorted(sweeps.items())}
+
+
+def drawn_stage(kit_name):
+    """Sizes of the input stage that the zin bench simulates, in um and nH."""
+    kit = find_kit(kit_name)
+    board = sizes.parameters((root / "benches" / kit.name / "board.spice").read_text(), "board.spice")
+    if kit.name == "sky130":
+        values = sizes.read(root / "sizes" / "sky130.spice")
+        stage = {"m1_width": values["m1_nf"] * values["m1_wf"], "m1_fingers": values["m1_nf"],
+                 "m2_width": values["m2_nf"] * values["m2_wf"], "m2_fingers": values["m2_nf"],
+                 "rg": (values["rg_w"], values["rg_l"]), "rp": (values["rp_w"], values["rp_l"]),
+                 "cc_side": (values["cc_w"], values["cc_l"]), "esd_area": values["esd_area"],
+                 "esd_perimeter": values["esd_perim"], "ls_diodes": True, "ls_nh": values["ls_nh"]}
+    else:
+        values = sizes.parameters(bench_path(kit.name).read_text(), "zin.sp")
+        stage = {"m1_width": values["m1_ng"] * values["m1_wf"], "m1_fingers": values["m1_ng"],
+                 "m2_width": values["m1_ng"] * values["m1_wf"], "m2_fingers": values["m1_ng"],
+                 "rg": (values["rg_w"], values["rg_l"]), "rp": (values["rp_w"], values["rp_l"]),
+                 "cc_side": (values["cc_side"], values["cc_side"]),
+                 "esd_area": values["esd_w"] * values["esd_l"],
+                 "esd_perimeter": 2 * (values["esd_w"] + values["esd_l"]),
+                 "ls_diodes": False, "ls_nh": values["ls_nh"]}
+    stage["ls_loss"] = board["wire_ohm_per_mm"] / (board["wire_nh_per_mm"] * 1e-9)
+    return stage
+
+
+def mim_capacitance(kit_name, sides, folder):
+    """Capacitance of a square MiM of each side (um) at the kit's frequency, from the kit model."""
+    kit = find_kit(kit_name)
+    model = {"sky130": "sky130_fd_pr__cap_mim_m3_1", "sg13g2": "cap_cmim"}[kit.name]
+    unit = "" if kit.name == "sky130" else "u"
+    omega = 2 * math.pi * kit.frequency
+    bench, control = [], [f"ac lin 1 {kit.frequency:g} {kit.frequency:g}"]
+    for index, (width, length) in enumerate(sides):
+        bench += [f"v{index} top{index} 0 dc 0 ac 1",
+                  f"xc{index} top{index} 0 {model} w={width:g}{unit} l={length:g}{unit}"]
+        control += characterise.report(f"c_{index}", f"imag(-i(v{index})) / {omega!r}")
+    deck = characterise.deck_text(f"capacitance of {model}", kit, "tt", 27, bench, control)
+    output = spice.run(deck, Path(folder) / "mim", kit.name)
+    found = characterise.read(output, [f"c_{index}" for index in range(len(sides))])
+    return [found[f"c_{index}"] for index in range(len(sides))]
+
+
+def resistance(kit_name, drawn, folder):
+    """Resistance of each high-resistance poly resistor (width, length in um) at the kit's frequency."""
+    kit = find_kit(kit_name)
+    bench, control = [], [f"ac lin 1 {kit.frequency:g} {kit.frequency:g}"]
+    for index, (width, length) in enumerate(drawn):
+        bench += [f"v{index} top{index} 0 dc 0 ac 1", kit.resistor(f"r{index}", f"top{index}", "0", "0", width, length)]
+        control += characterise.report(f"r_{index}", f"real(1 / -i(v{index}))")
+    deck = characterise.deck_text("poly resistance", kit, "tt", 27, bench, control)
+    output = spice.run(deck, Path(folder) / "resistors", kit.name)
+    found = characterise.read(output, [f"r_{index}" for index in range(len(drawn))])
+    return [found[f"r_{index}"] for index in range(len(drawn))]
+
+
+def prediction(kit_name, op, stage, folder):
+    """The exact network of kouzin for the bench's stage, built from characterisation runs."""
+    kit = find_kit(kit_name)
+    folder = Path(folder)
+
+    # input device at its own bias, and the cascode at its own for the drain node
+    first = characterise.operating_points(kit.name, folder / "m1", [op["m1_vgs"]], vds=op["m1_vds"],
+                                          fingers=int(round(stage["m1_fingers"])))
+    second = characterise.operating_points(kit.name, folder / "m2", [op["m2_vgs"]], vds=op["m2_vds"],
+                                           fingers=int(round(stage["m2_fingers"])))
+    width, cascode = stage["m1_width"] * 1e-6, stage["m2_width"] * 1e-6
+    gm = first["gm_s_per_m"][0] * width
+    cgs = first["cgs_f_per_m"][0] * width
+    cgd = first["cgd_f_per_m"][0] * width
+    cgb = first["cgb_f_per_m"][0] * width
+    gds = first["gds_s_per_m"][0] * width
+    drain_c = (first["cdd_f_per_m"][0] - first["cgd_f_per_m"][0]) * width + second["css_f_per_m"][0] * cascode
+    drain_g = second["gss_s_per_m"][0] * cascode
+    omega = 2 * math.pi * kit.frequency
+
+    diodes = characterise.diode_admittance(kit.name, folder / "diodes")
+    step = diodes["frequencies_hz"].index(kit.frequency)
+    area, perimeter = stage["esd_area"] * 1e-12, stage["esd_perimeter"] * 1e-6
+    pair_c = sum(diodes[kind]["c_f_per_m2"][step] * area + diodes[kind]["c_f_per_m"][step] * perimeter
+                 for kind in ("n", "p"))
+    pair_g = sum(diodes[kind]["g_s_per_m2"][step] * area + diodes[kind]["g_s_per_m"][step] * perimeter
+                 for kind in ("n", "p"))
+    cc = mim_capacitance(kit.name, [stage["cc_side"]], folder)[0]
+    rg, rp = resistance(kit.name, [stage["rg"], stage["rp"]], folder)
+
+    # cgb goes to ground at the gate; cgd stays between gate and drain
+    return {"frequency": kit.frequency, "gm": gm, "cgs": cgs, "cgd": cgd, "cgb": cgb, "gds": gds,
+            "cp": pair_c, "gp": max(pair_g, 0.0) + 1 / rp, "cs": pair_c if stage["ls_diodes"] else 0.0,
+            "cc": cc, "gate_g": 1 / rg, "drain_y": complex(drain_g, omega * drain_c),
+            "ls": stage["ls_nh"] * 1e-9, "ls_loss": stage["ls_loss"]}
+
+
+def predicted_curve(figures, cp_added, cex_values):
+    """kouzin's exact Re(Zin) and the paper's Eq. 10 at each Cex, with cp_added at RFIN."""
+    model = network.Network(figures["frequency"], figures["gm"], figures["cgs"], figures["cp"] + cp_added,
+                            gp=figures["gp"], cgd=figures["cgd"], gds=figures["gds"],
+                            ls_loss=figures["ls_loss"], cs=figures["cs"], cc=figures["cc"],
+                            cgb=figures["cgb"], gate_g=figures["gate_g"], drain_y=figures["drain_y"])
+    exact = np.asarray(network.exact_real_part(model, figures["ls"], np.asarray(cex_values)))
+    paper = network.paper_real_part_against_cex(figures["frequency"], figures["gm"], figures["cgs"],
+                                                np.asarray(cex_values), figures["ls"],
+                                                figures["cp"] + cp_added)
+    return model, exact, np.asarray(paper.value)
+
+
+def bench_peak(cex_values, real_parts):
+    """Cex at the greatest Re(Zin) of a sweep, refined by a parabola through its neighbours."""
+    cex, _, index = network.greatest(cex_values, real_parts)
+    order = np.argsort(cex_values)
+    position = int(np.where(order == index)[0][0])
+    if position in (0, len(order) - 1):
+        return cex, False
+    x = np.asarray(cex_values)[order[position - 1:position + 2]]
+    y = np.asarray(real_parts)[order[position - 1:position + 2]]
+    curvature, slope, _ = np.polyfit(x, y, 2)
+    if curvature >= 0:
+        return cex, True
+    return float(-slope / (2 * curvature)), True
+
+
+def worst_error(errors, tolerance=TOLERANCE):
+    """Index of the largest relative error and whether it lies past the tolerance."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ZinError("the errors are empty or not finite")
+    index = int(np.argmax(np.abs(errors)))
+    return index, bool(abs(errors[index]) > tolerance)
+
+
+def compare(kit_name, folder, tolerance=TOLERANCE):
+    """Run the zin bench and kouzin's prediction, and hold the curve and the peak to tolerance."""
+    folder = Path(folder)
+    output = spice.run(bench_deck(kit_name), folder / "bench", find_kit(kit_name).name)
+    op, sweeps = read_bench(output)
+    stage = drawn_stage(kit_name)
+    figures = prediction(kit_name, op, stage, folder)
+    rows, misses = [], []
+    for added, sweep in sweeps.items():
+        sides = list(sweep)
+        cex_values = mim_capacitance(kit_name, [(side, side) for side in sides], folder / f"cex_{added:g}")
+        measured = np.array([value.real for value in sweep.values()])
+        model, exact, paper = predicted_curve(figures, added, cex_values)
+        error = (exact - measured) / measured
+        paper_error = (paper - measured) / measured
+        worst, past = worst_error(error, tolerance)
+        if past:
+            misses.append(f"with {added * 1e15:g} fF added, Re(Zin) at side {sides[worst]:g} um is "
+                          f"{exact[worst]:.2f} ohm against the bench's {measured[worst]:.2f} ohm")
+        peak, interior = bench_peak(cex_values, measured)
+        peak_row = None
+        if interior:
+            predicted = network.exact_peak(model, figures["ls"]).cex
+            peak_error = (predicted - peak) / peak
+            peak_row = (peak, predicted, peak_error)
+            if abs(peak_error) > tolerance:
+                misses.append(f"with {added * 1e15:g} fF added, the peak lies at Cex {predicted * 1e15:.1f} fF "
+                              f"against the bench's {peak * 1e15:.1f} fF")
+        rows.append({"added": added, "sides": sides, "cex": cex_values, "bench": measured, "exact": exact,
+                     "paper": paper, "error": error, "paper_error": paper_error, "peak": peak_row})
+    return {"kit": kit_name, "op": op, "figures": figures, "rows": rows, "misses": misses,
+            "tolerance": tolerance}
+
+
+def report(result):
+    kit, figures = result["kit"], result["figures"]
+    lines = [f"zin bench of {kit} against kouzin's exact network, tolerance {result['tolerance']:.0%}",
+             f"M1: gm {figures['gm'] * 1e3:.2f} mS, Cgs {figures['cgs'] * 1e15:.1f} fF, "
+             f"Cgd {figures['cgd'] * 1e15:.1f} fF, Cgb {figures['cgb'] * 1e15:.1f} fF, gds {figures['gds'] * 1e3:.2f} mS "
+             f"(bench op: gm {result['op']['m1_gm'] * 1e3:.2f} mS, id {result['op']['m1_id'] * 1e3:.2f} mA)",
+             f"RFIN: Cp {figures['cp'] * 1e15:.1f} fF, Gp {figures['gp'] * 1e6:.1f} uS, "
+             f"CC {figures['cc'] * 1e15:.0f} fF, source node {figures['cs'] * 1e15:.1f} fF, "
+             f"Ls {figures['ls'] * 1e9:g} nH"]
+    for row in result["rows"]:
+        lines += ["", f"Cp added at RFIN: {row['added'] * 1e15:g} fF",
+                  "side_um cex_ff bench_ohm exact_ohm exact_error eq10_ohm eq10_error"]
+        for index, side in enumerate(row["sides"]):
+            lines.append(f"{side:g} {row['cex'][index] * 1e15:.1f} {row['bench'][index]:.2f} "
+                         f"{row['exact'][index]:.2f} {row['error'][index]:+.1%} "
+                         f"{row['paper'][index]:.2f} {row['paper_error'][index]:+.1%}")
+        if row["peak"]:
+            bench, predicted, error = row["peak"]
+            lines.append(f"peak: bench Cex {bench * 1e15:.1f} fF, exact {predicted * 1e15:.1f} fF ({error:+.1%})")
+        else:
+            lines.append("peak: none inside the sweep")
+    lines.append("")
+    lines += [f"miss: {miss}" for miss in result["misses"]] or ["agrees within the tolerance"]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m kouzin.zin KIT FOLDER", file=sys.stderr)
+        return 2
+    try:
+        result = compare(argv[0], argv[1])
+    except (SpiceError, ZinError, sizes.SizesError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(report(result))
+    return 1 if result["misses"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,150 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kouzin import zin
+from kouzin.zin import ZinError
+
+root = Path(__file__).resolve().parent.parent
+faults = root / "tests" / "faults"
+
+good = """m1_gm = 0.03
+m1_vgs = 0.78
+m1_vds = 0.57
+m1_id = 0.0022
+m2_vgs = 0.8
+m2_vds = 0.7
+zin_point 0 1 45.3 -204.5
+zin_point 0 2 45.0 -201.3
+zin_point 0 3 44.6 -196.4
+zin_point 0 4 44.0 -190.1
+zin_point 0 5 43.2 -182.6
+zin_point 200f 1 17.2 -127.9
+zin_point 200f 2 17.3 -126.7
+zin_point 200f 3 17.4 -124.8
+zin_point 200f 4 17.6 -122.3
+zin_point 200f 5 17.8 -119.2
+"""
+
+
+def test_reads_two_sweeps():
+    op, sweeps = zin.read_bench(good)
+    assert op["m1_gm"] == 0.03
+    assert list(sweeps) == [0.0, 200e-15]
+    assert sweeps[200e-15][3] == complex(17.4, -124.8)
+
+
+@pytest.mark.parametrize("garbled, message", [
+    (good.replace("m1_vds = 0.57\n", ""), "m1_vds"),
+    (good.replace("zin_point 0 3 44.6 -196.4", "zin_point 0 3 44.6"), "cannot read"),
+    (good.replace("zin_point 0 3 44.6 -196.4", "zin_point 0 3 forty -196.4"), "cannot read"),
+    (good.replace("zin_point 0 3 44.6 -196.4", "zin_point 0 3 1e999 -196.4"), "not finite"),
+    (good.replace("zin_point 0 3 44.6", "zin_point 0 2 44.6"), "twice"),
+    (good.replace("zin_point 0 5 43.2 -182.6\n", ""), "fewer than"),
+    ("\n".join(line for line in good.splitlines() if "200f" not in line), "two sweeps"),
+])
+def test_garbled_bench_output_fails(garbled, message):
+    with pytest.raises((ZinError, zin.SpiceError), match=message):
+        zin.read_bench(garbled)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_peak_in_both_orders(order):
+    cex = np.array([10e-15, 50e-15, 100e-15, 150e-15, 200e-15])[::order]
+    height = np.array([17.0, 18.0, 18.4, 18.1, 17.2])[::order]
+    peak, interior = zin.bench_peak(cex, height)
+    assert interior
+    assert 90e-15 < peak < 110e-15
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_peak_at_the_edge_is_not_interior(order):
+    cex = np.array([10e-15, 50e-15, 100e-15])[::order]
+    height = np.array([45.0, 44.0, 40.0])[::order]
+    peak, interior = zin.bench_peak(cex, height)
+    assert not interior and peak == 10e-15
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(zin.SpiceError, match="unknown kit 'nokit'"):
+        zin.bench_deck("nokit")
+
+
+@pytest.fixture(scope="module", params=["sky130", "sg13g2"])
+def comparison(request, tmp_path_factory):
+    if request.param == "sky130":
+        assert (root / "build" / "netlist" / "lna_sky130.raw.spice").exists(), "build the netlist first (make netlist)"
+    return zin.compare(request.param, tmp_path_factory.mktemp(request.param))
+
+
+def curve_misses(result):
+    return [miss for miss in result["misses"] if "Re(Zin) at side" in miss]
+
+
+def test_exact_curve_holds_the_bench(comparison):
+    assert not curve_misses(comparison), comparison["misses"]
+    for row in comparison["rows"]:
+        assert np.max(np.abs(row["error"])) <= zin.TOLERANCE
+
+
+def test_eq10_is_reported_beside_the_exact_curve(comparison):
+    text = zin.report(comparison)
+    assert "eq10_error" in text
+    assert all(len(row["paper_error"]) == len(row["sides"]) for row in comparison["rows"])
+
+
+@pytest.mark.xfail(strict=True, reason="the top of Re(Zin) is flat within 2%, and the exact peak lies 28% (sky130) "
+                   "and 142% (sg13g2) in Cex from the bench's; open:zin-peak")
+def test_exact_peak_holds_the_bench(comparison):
+    peaks = [row["peak"] for row in comparison["rows"] if row["peak"]]
+    assert peaks
+    for bench, predicted, error in peaks:
+        assert abs(error) <= zin.TOLERANCE
+
+
+@pytest.mark.parametrize("errors, index, past", [
+    ([0.05, -0.101, 0.1], 1, True),
+    ([0.1, -0.101, 0.05], 1, True),
+    ([0.05, -0.099, 0.02], 1, False),
+    ([0.02, 0.099, -0.05], 1, False),
+])
+def test_worst_error_just_past_the_tolerance(errors, index, past):
+    assert zin.worst_error(errors) == (index, past)
+
+
+@pytest.mark.parametrize("errors", [[], [0.01, float("nan")]])
+def test_garbled_errors_fail(errors):
+    with pytest.raises(ZinError):
+        zin.worst_error(errors)
+
+
+def patched_run(kit_name, patch, folder):
+    """Run the comparison from a copy of the package with a deliberate bug applied."""
+    copy = folder / "copy"
+    shutil.copytree(root / "kouzin", copy / "kouzin")
+    for name in ("benches", "sizes", "signoff", "build"):
+        (copy / name).symlink_to(root / name)
+    done = subprocess.run(["patch", "-p1", "-i", str(faults / patch)], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    return subprocess.run([sys.executable, "-m", "kouzin.zin", kit_name, str(folder / "run")], cwd=copy,
+                          env=environment, capture_output=True, text=True, timeout=600)
+
+
+@pytest.mark.parametrize("kit_name, patch", [
+    ("sky130", "zin_gm_doubled.patch"),
+    ("sky130", "zin_cp_dropped.patch"),
+    ("sg13g2", "zin_gm_doubled.patch"),
+    pytest.param("sg13g2", "zin_cp_dropped.patch", marks=pytest.mark.xfail(
+        strict=True, reason="the sg13g2 diode models show 3.5 fF at 5.25 GHz (design review DR-3), so a "
+                            "prediction without Cp still holds the bench; open:zin-sg13g2-cp")),
+])
+def test_planted_bug_fails_the_curve(kit_name, patch, tmp_path):
+    done = patched_run(kit_name, patch, tmp_path)
+    assert done.returncode == 1, done.stdout + done.stderr
+    assert "Re(Zin) at side" in done.stdout, done.stdout

@@ -2,7 +2,7 @@
 
 kouzin sizes, draws and signs off one narrow-band LNA topology on two open PDKs: an inductively degenerated cascode common-source stage whose input is matched to 50 ohm through its own ESD diodes and pad. The builds are lna_sky130 (SKY130, 2.4 GHz, 1.8 V) and lna_sg13g2 (IHP SG13G2, 5.25 GHz, 1.2 V). The product is the Python package kouzin together with the blocks it sizes, each with its sizes file, schematic, layout, benches and sign-off configuration.
 
-The first cut of lna_sky130 stands. The SG13G2 build, the design equations as code and most benches are not built yet; `signoff/pending` lists every open item, and CI prints it.
+The first cut of lna_sky130 stands, and the design equations, the device characterisation of both kits and the zin comparison are code. The sizing from them, the SG13G2 build and most benches are not built yet; `signoff/pending` lists every open item, and CI prints it.
 
 ## Commands
 
@@ -11,7 +11,18 @@ The first cut of lna_sky130 stands. The SG13G2 build, the design equations as co
 | `make` | installs the Python dependencies in `.venv`, builds the netlists and layouts of every build, and runs signoff on each |
 | `make test` | runs the test suite and sign-off exactly as CI does (`.ci/run` calls it) |
 
-Both run from the repository root and need `PDK_ROOT` pointing at the folder that holds `sky130A` (the Makefile defaults to `/opt/pdk`).
+Both run from the repository root and need `PDK_ROOT` pointing at the folder that holds `sky130A` and `ihp-sg13g2` (the Makefile defaults to `/opt/pdk`).
+
+The package's own commands run in the venv (`.venv/bin/kouzin`, or `python -m kouzin`) and print what they computed:
+
+| Command | What it prints |
+|---|---|
+| `kouzin characterise KIT` | the input device against Vgs, its noise parameters, the ESD diodes' admittance and the constant-gm cell over the locked corners |
+| `kouzin match KIT --cp F --ls H --gm S` | Re(Zin) against Cex from Eq. 10 of the 5 GHz paper and from the exact network, both peaks, and the Cex and Lg of a 50 ohm match |
+| `kouzin ceiling KIT --current A` | the highest S21 that meets S11 at most -10 dB, against Cp |
+| `python -m kouzin.zin KIT FOLDER` | the zin bench against the exact network |
+
+KIT is `sky130` or `sg13g2`. `docs/equations.md` gives the figures of both kits.
 
 ## Tools
 

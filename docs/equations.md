@@ -1,0 +1,112 @@
+# Design equations and device data
+
+kouzin sizes the input network with the exact admittance of the stage and keeps the 5 GHz paper's equations beside it as the approximation they are. Every device figure comes from an ngspice run of the kit models, made by `kouzin characterise KIT`. This note gives what each module computes, the figures of the two kits, and how the exact network compares with the zin bench.
+
+## Modules
+
+| Module | Contents |
+|---|---|
+| `kouzin.network` | the 5 GHz paper, section 2, Eqs. 1 to 13, each with its validity figure; the exact input network; Lg from Im(Zin) = 0; S11 and S21 of the stage; the gain ceiling over Ls and Cex; an ngspice deck of the same ideal network |
+| `kouzin.noise` | the sub-mA paper, section II, Eqs. 1 to 10: F, Fmin, Zopt, Rn, the simultaneous match of Eqs. 7 to 9, and the inversion for gamma, delta and c with its condition number |
+| `kouzin.characterise` | ngspice runs of the input device, its two-port noise, the ESD diodes and a constant-gm cell over the locked corners |
+| `kouzin.zin` | the zin bench of each kit against the exact network |
+| `kouzin.spice` | one ngspice run in its own folder with the kit's start-up lines and one thread |
+| `kouzin.cli` | the commands `characterise`, `match` and `ceiling` |
+
+### The exact network
+
+The input branch is M1 with Ct = Cgs + Cex from gate to source, the controlled source gm, gds from drain to source, and the source node with Ls (and its wire loss) in parallel with the LS pad's capacitance Cs. Cp and the diode conductance Gp sit at the pad, and Lg with its board loss is in series. Two optional parts follow the SKY130 block: a coupling capacitor CC between the pad and the gate, with RG from the gate to AC ground, and a drain node, where the cascode's source admittance and the junctions of M1's drain and M2's source load the drain instead of AC ground. Cgd then sits between the gate and that node. Without a drain node, Cgd is taken from the gate to ground.
+
+Lg is found from Im(Zin) = 0, which is exact because the loss of Lg is real. The peak of Re(Zin) against Ct is found on a 400-point geometric grid refined by 60 golden-section steps. The gain ceiling is the greatest S21 with S11 at most -10 dB over a grid of Ls and Cex, refined three times around the best point.
+
+`tests/test_network.py` holds the exact network against an ngspice `.sp` deck of the same ideal elements: at the ceiling of a full test network S21 agrees to 3e-6 dB and S11 to 2e-5 dB, and with the coupling capacitor, the source capacitance and the drain node to 0.01 dB. With gm doubled on the Python side only, S21 moves by 2.8 dB, and the comparison (0.2 dB on S21, 0.5 dB on S11) fails.
+
+### Noise
+
+The noise match uses the simulated NFmin, Rn and Yopt directly. gamma, delta and c are returned only where the condition number of the inversion is below 100, otherwise as unavailable with the number. The printed Eq. 3 of the sub-mA paper divides the real part of Yopt by the square root of 1 - |c|^2, so with its Eqs. 2 and 4 it gives Fmin - 1 = 2 Rn Gopt (1 - |c|^2) instead of the usual two-port relation Fmin - 1 = 2 Rn Gopt. Eq. 3 is coded as printed, Gopt is left out of the inversion, and the simulated Gopt over the printed one is returned as `gopt_ratio`.
+
+## Device data
+
+`kouzin characterise sky130` and `kouzin characterise sg13g2` (one run each, figures at tt and 27 C; the JSON is in `build/kouzin/KIT/characterise/`). Capacitances come from an ac run at 1 MHz with each terminal driven in turn, because the models' op values leave out the overlap capacitance. The SG13G2 input device is the kit's rf variant (`rfmode=1`), which carries the gate resistance. A finger at about 150 A/m (0.15 mA/um), at half the supply:
+
+| Kit | Vgs | Id | gm | Cgs | Cgd | Cgg | fT |
+|---|---|---|---|---|---|---|---|
+| sky130 | 1.17 V | 160 A/m | 457 S/m | 0.877 fF/um | 0.248 fF/um | 1.306 fF/um | 55.7 GHz |
+| sg13g2 | 0.90 V | 153 A/m | 645 S/m | 1.481 fF/um | 0.592 fF/um | 2.106 fF/um | 48.8 GHz |
+
+Two-port noise of ten fingers at the same point, from ngspice `.sp` with noise:
+
+| Kit | Width | Frequency | NFmin | Rn | Yopt | NF from 50 ohm |
+|---|---|---|---|---|---|---|
+| sky130 | 50 um | 2.4 GHz | 0.053 dB | 53.2 ohm | 0.114 - j1.003 mS | 3.15 dB |
+| sg13g2 | 20 um | 5.25 GHz | 0.630 dB | 150.6 ohm | 0.484 - j0.720 mS | 6.05 dB |
+
+The SKY130 NFmin is below 0.1 dB, as design review DR-9 warns: the nfet_01v8 model has no gate resistance.
+
+ESD diodes at RFIN's DC level of 0 V (the n diode at 0 V, the p diode reverse biased by the supply), solved per area and per perimeter from a 10 by 10 um square and a 1 by 100 um strip, at 1 MHz and at the centre frequency:
+
+| Diode | C per area | C per perimeter |
+|---|---|---|
+| sky130 diode_pw2nd_05v5 | 1.350 fF/um2, flat | 0.0360 fF/um, flat |
+| sky130 diode_pd2nw_05v5 | 0.469 fF/um2, flat | 0.0687 fF/um, flat |
+| sg13g2 dantenna | 0.937 fF/um2 at 1 MHz, 0.020 at 5.25 GHz | 0.0182 and 0.0090 fF/um |
+| sg13g2 dpantenna | 0.595 fF/um2 at 1 MHz, 0.048 at 5.25 GHz | 0.0305 and 0.0087 fF/um |
+
+The SG13G2 diodes lose nearly all their capacitance at 5.25 GHz in the model (design review DR-3). A 10 by 10 um dantenna reads 94.4 fF at 1 MHz and 0 V, against DR-3's 78 fF, which needs about 0.57 V of reverse bias.
+
+The constant-gm cell, a pmos-referenced beta multiplier of kit devices (the SKY130 block's sizes, and MP 20/1 um with 4 fingers, MN 5/1 um and rppd 0.5 by 4 um on SG13G2), over the six locked corners at -40, 27 and 125 C:
+
+| Kit | Current at tt, 27 C | Greatest ratio | Least ratio |
+|---|---|---|---|
+| sky130 | 66.3 uA | 1.544 at ff_hv, 125 C | 0.657 at ss_lv, -40 C |
+| sg13g2 | 58.8 uA | 1.516 at ff_hv, 125 C | 0.644 at ss_lv, -40 C |
+
+The SKY130 cell's current at tt and 27 C agrees with MP1 of the drawn block (65.5 uA) within 1.2% (`tests/test_bias_cross_check.py`). The block's supply current moves further than the cell's, 1.89 times from tt at 27 C to ff_hv at 125 C in the last signoff run, because M1 is a short-channel mirror of its replica.
+
+## The zin bench against the exact network
+
+`benches/KIT/zin.sp` puts a port at RFIN and sweeps the Cex side with alterparam at the centre frequency, once as drawn and once with 200 fF added at RFIN as a bench element, which moves the peak of Re(Zin) into the sweep. The SKY130 bench runs on the schematic netlist. The SG13G2 block is not drawn yet, so its bench carries the same input stage in kit devices: RFIN with its diodes (1.3 by 27.7 um each) and RP, CC of 25 by 25 um, RG, M1 and M2 of 30 fingers of 2 um, and ideal gate biases. `python -m kouzin.zin KIT FOLDER` runs the bench, builds the exact network from the characterisation runs at the bench's own operating point (M1, M2, the diodes, the MiMs and the poly resistors) and holds Re(Zin) to 10% at every point and the peak to 10% in Cex. Eq. 10 is printed beside it.
+
+| Kit | Sweep | Worst error of the exact network | Eq. 10 error | Peak, bench against exact |
+|---|---|---|---|---|
+| sky130 | as drawn | -3.7% | +9% to +86% | none inside the sweep |
+| sky130 | 200 fF added | -6.6% | +28% to +56% | 158 fF against 203 fF (+28%) |
+| sg13g2 | as drawn | -5.4% | +6% to +88% | none inside the sweep |
+| sg13g2 | 200 fF added | +8.2% | -2% to +68% | 62 fF against 150 fF (+142%) |
+
+The curves hold. The peak position misses, because the top of each curve is flat within 2% over a factor of three in Cex, so a small error in height moves the peak far. The miss stands as a failing case and as `open:zin-peak`. Of the two planted patches in `tests/faults/`, the one that doubles gm fails the curve on both kits, and the one that drops Cp from the prediction fails on SKY130 but not on SG13G2, where the diode models show only 3.5 fF at 5.25 GHz (`open:zin-sg13g2-cp`).
+
+## The worked case
+
+`kouzin match sg13g2 --cp 235f --ls 1.5n --gm 29m` takes the SG13G2 device at the sweep point nearest 150 A/m (Vgs 0.9 V, Vds 0.6 V), sized to gm = 29 mS: 44.95 um, 6.9 mA, Cgs 66.6 fF, Cgd + Cgb 28.1 fF, gds 2.2 mS. The case file is `tests/cases/worked_case.toml`. At 5.25 GHz, with no board loss:
+
+| Cex | Ct | Eq. 10 | Validity of Eq. 10 | Exact |
+|---|---|---|---|---|
+| 0 fF | 66.6 fF | 38.0 ohm | 1.61 | 11.2 ohm |
+| 89.6 fF | 156.2 fF | 61.9 ohm | 1.93 | 22.9 ohm |
+| 273.1 fF | 339.7 fF | 74.8 ohm | 3.22 | 38.0 ohm |
+| 573.9 fF | 640.5 fF | 70.2 ohm | 32.1 | 48.4 ohm |
+| 832.1 fF | 898.7 fF | 62.8 ohm | 3.50 | 50.8 ohm |
+| 1206 fF | 1273 fF | 53.3 ohm | 1.66 | 50.3 ohm |
+
+| Peak | Ct | Re(Zin) |
+|---|---|---|
+| Eq. 10, Ct = a/b | 381.2 fF | 75.1 ohm |
+| exact | 1005 fF | 50.9 ohm |
+
+The exact Re(Zin) reaches 50 ohm at Cex 700.8 fF below the peak, where Lg from Im(Zin) = 0 is 0.728 nH, and at 1261 fF above it, where the pad is inductive (+7.7 ohm) and no series Lg tunes it. Eq. 13 gives no inductor at either point. With the plan's figures instead (`--ct 103f`, which replaces Cgs and leaves Cgd, Cgb and gds out), Eq. 10 reads 50.3 ohm where the network reads 22.1 ohm, the exact peak lies at Ct = 666.8 fF (54.6 ohm) against a/b = 381.2 fF, and the match below the peak is Cex 288.5 fF with Lg 1.770 nH, where Eq. 13 gives 0.697 nH. `tests/test_cli.py` holds these figures.
+
+## Gain ceilings
+
+`kouzin ceiling KIT --current I --density D` takes the device at density D, RL of 200 ohm as an assumed load, the board's Q of 30 and 0.3 ohm per nH of wire, Gp of 0 and the device at tt, and searches Ls from 0.3 to 3 nH and Cex from 0 to 2 pF:
+
+| Kit, current, density | Cp 75 fF | Cp 100 fF | Cp 150 fF | Cp 235 fF |
+|---|---|---|---|---|
+| sky130, 2.5 mA, 10 A/m | 17.0 dB | 16.4 dB | 15.2 dB | 13.3 dB |
+| sky130, 2.5 mA, 30 A/m | 19.3 dB | 18.2 dB | 16.2 dB | 12.8 dB |
+| sky130, 2.5 mA, 150 A/m | 14.3 dB | 12.3 dB | 8.6 dB | 3.3 dB |
+| sg13g2, 3 mA, 30 A/m | 10.5 dB | 9.8 dB | 8.1 dB | 4.6 dB |
+| sg13g2, 3 mA, 60 A/m | 11.7 dB | 10.4 dB | 7.8 dB | 3.7 dB |
+| sg13g2, 3 mA, 150 A/m | 10.8 dB | 8.8 dB | 4.9 dB | 0.8 dB |
+
+At Cp 235 fF the SG13G2 ceiling is 0.8 to 4.6 dB, as design review DR-1 found. Near 100 fF it is 8.8 to 10.4 dB before the cascode's drain node and the layout take their share, so the SG13G2 s21 row is at risk. Most of the best points sit at Ls of 0.4 to 0.6 nH, shorter than the 1 mm bondwire: the sizing needs the shortest wire as a bound (`open:sizing-shortest-wire`). The SKY130 first cut reaches 10.4 dB at tt against a ceiling of 16.4 dB at 10 A/m and Cp 100 fF, with its Ls of 1 nH, its cascode, RL of 197 ohm and its extracted parasitics.
