@@ -23,13 +23,33 @@ def bench_path(kit_name):
     return root / "benches" / find_kit(kit_name).name / "zin.sp"
 
 
-def bench_deck(kit_name):
-    """The zin bench with its includes made absolute, so it can run in any folder."""
+def bench_deck(kit_name, hidden=0.0):
+    """The zin bench with its includes made absolute and the hidden diode capacitance filled in."""
     path = bench_path(kit_name)
     if not path.is_file():
         raise ZinError(f"the zin bench is missing: {path}")
     text = path.read_text()
+    text, count = re.subn(r"(?m)^\.param cp_hidden=0$", f".param cp_hidden={hidden!r}", text)
+    if count != 1:
+        raise ZinError(f"{path} has no line '.param cp_hidden=0'")
     return re.sub(r"(?m)^\.include (?![/$])(\S+)", lambda match: f".include {root / match.group(1)}", text)
+
+
+def diode_pair(diodes, stage, step):
+    """C and G of the RFIN diode pair from the per-area and per-perimeter figures at one frequency."""
+    area, perimeter = stage["esd_area"] * 1e-12, stage["esd_perimeter"] * 1e-6
+    capacitance = sum(diodes[kind]["c_f_per_m2"][step] * area + diodes[kind]["c_f_per_m"][step] * perimeter
+                      for kind in ("n", "p"))
+    conductance = sum(diodes[kind]["g_s_per_m2"][step] * area + diodes[kind]["g_s_per_m"][step] * perimeter
+                      for kind in ("n", "p"))
+    return capacitance, conductance
+
+
+def hidden_capacitance(diodes, stage, frequency):
+    """Capacitance of the drawn diodes at 1 MHz that their models no longer show at the frequency."""
+    low = diode_pair(diodes, stage, diodes["frequencies_hz"].index(characterise.DIODE_LOW_HZ))[0]
+    high = diode_pair(diodes, stage, diodes["frequencies_hz"].index(frequency))[0]
+    return max(low - high, 0.0)
 
 
 def read_bench(output):
@@ -112,7 +132,7 @@ def resistance(kit_name, drawn, folder):
     return [found[f"r_{index}"] for index in range(len(drawn))]
 
 
-def prediction(kit_name, op, stage, folder):
+def prediction(kit_name, op, stage, diodes, folder):
     """The exact network of kouzin for the bench's stage, built from characterisation runs."""
     kit = find_kit(kit_name)
     folder = Path(folder)
@@ -132,13 +152,9 @@ def prediction(kit_name, op, stage, folder):
     drain_g = second["gss_s_per_m"][0] * cascode
     omega = 2 * math.pi * kit.frequency
 
-    diodes = characterise.diode_admittance(kit.name, folder / "diodes")
-    step = diodes["frequencies_hz"].index(kit.frequency)
-    area, perimeter = stage["esd_area"] * 1e-12, stage["esd_perimeter"] * 1e-6
-    pair_c = sum(diodes[kind]["c_f_per_m2"][step] * area + diodes[kind]["c_f_per_m"][step] * perimeter
-                 for kind in ("n", "p"))
-    pair_g = sum(diodes[kind]["g_s_per_m2"][step] * area + diodes[kind]["g_s_per_m"][step] * perimeter
-                 for kind in ("n", "p"))
+    # the pad is sized with the diodes' low-frequency capacitance, which the bench restores
+    pair_c = diode_pair(diodes, stage, diodes["frequencies_hz"].index(characterise.DIODE_LOW_HZ))[0]
+    pair_g = diode_pair(diodes, stage, diodes["frequencies_hz"].index(kit.frequency))[1]
     cc = mim_capacitance(kit.name, [stage["cc_side"]], folder)[0]
     rg, rp = resistance(kit.name, [stage["rg"], stage["rp"]], folder)
 
@@ -189,10 +205,14 @@ def worst_error(errors, tolerance=TOLERANCE):
 def compare(kit_name, folder, tolerance=TOLERANCE):
     """Run the zin bench and kouzin's prediction, and hold the curve and the peak to tolerance."""
     folder = Path(folder)
-    output = spice.run(bench_deck(kit_name), folder / "bench", find_kit(kit_name).name)
+    kit = find_kit(kit_name)
+    stage = drawn_stage(kit.name)
+    diodes = characterise.diode_admittance(kit.name, folder / "diodes")
+    hidden = hidden_capacitance(diodes, stage, kit.frequency)
+    output = spice.run(bench_deck(kit.name, hidden), folder / "bench", kit.name)
     op, sweeps = read_bench(output)
-    stage = drawn_stage(kit_name)
-    figures = prediction(kit_name, op, stage, folder)
+    figures = prediction(kit.name, op, stage, diodes, folder)
+    figures["hidden"] = hidden
     rows, misses = [], []
     for added, sweep in sweeps.items():
         sides = list(sweep)
@@ -226,7 +246,8 @@ def report(result):
              f"M1: gm {figures['gm'] * 1e3:.2f} mS, Cgs {figures['cgs'] * 1e15:.1f} fF, "
              f"Cgd {figures['cgd'] * 1e15:.1f} fF, Cgb {figures['cgb'] * 1e15:.1f} fF, gds {figures['gds'] * 1e3:.2f} mS "
              f"(bench op: gm {result['op']['m1_gm'] * 1e3:.2f} mS, id {result['op']['m1_id'] * 1e3:.2f} mA)",
-             f"RFIN: Cp {figures['cp'] * 1e15:.1f} fF, Gp {figures['gp'] * 1e6:.1f} uS, "
+             f"RFIN: Cp {figures['cp'] * 1e15:.1f} fF (the bench adds {figures['hidden'] * 1e15:.1f} fF "
+             f"that the diode models hide), Gp {figures['gp'] * 1e6:.1f} uS, "
              f"CC {figures['cc'] * 1e15:.0f} fF, source node {figures['cs'] * 1e15:.1f} fF, "
              f"Ls {figures['ls'] * 1e9:g} nH"]
     for row in result["rows"]:

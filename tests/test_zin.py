@@ -99,7 +99,7 @@ def test_eq10_is_reported_beside_the_exact_curve(comparison):
 
 
 @pytest.mark.xfail(strict=True, reason="the top of Re(Zin) is flat within 2%, and the exact peak lies 28% (sky130) "
-                   "and 142% (sg13g2) in Cex from the bench's; open:zin-peak")
+                   "and 36% (sg13g2) in Cex from the bench's; open:zin-peak")
 def test_exact_peak_holds_the_bench(comparison):
     peaks = [row["peak"] for row in comparison["rows"] if row["peak"]]
     assert peaks
@@ -140,11 +140,30 @@ def patched_run(kit_name, patch, folder):
     ("sky130", "zin_gm_doubled.patch"),
     ("sky130", "zin_cp_dropped.patch"),
     ("sg13g2", "zin_gm_doubled.patch"),
-    pytest.param("sg13g2", "zin_cp_dropped.patch", marks=pytest.mark.xfail(
-        strict=True, reason="the sg13g2 diode models show 3.5 fF at 5.25 GHz (design review DR-3), so a "
-                            "prediction without Cp still holds the bench; open:zin-sg13g2-cp")),
+    ("sg13g2", "zin_cp_dropped.patch"),
 ])
 def test_planted_bug_fails_the_curve(kit_name, patch, tmp_path):
     done = patched_run(kit_name, patch, tmp_path)
     assert done.returncode == 1, done.stdout + done.stderr
     assert "Re(Zin) at side" in done.stdout, done.stdout
+
+
+def test_hidden_capacitance_by_hand():
+    diodes = {"frequencies_hz": [1e6, 5.25e9]}
+    for kind in ("n", "p"):
+        diodes[kind] = {"c_f_per_m2": [1e-3, 0.2e-3], "c_f_per_m": [20e-12, 10e-12],
+                        "g_s_per_m2": [0.0, 5e6], "g_s_per_m": [0.0, 0.3]}
+    stage = {"esd_area": 36.0, "esd_perimeter": 58.0}
+    # each diode loses 0.8 fF/um2 of 36 um2 and 0.01 fF/um of 58 um
+    assert zin.hidden_capacitance(diodes, stage, 5.25e9) == pytest.approx(2 * (28.8e-15 + 0.58e-15))
+    capacitance, conductance = zin.diode_pair(diodes, stage, 1)
+    assert conductance == pytest.approx(2 * (5e6 * 36e-12 + 0.3 * 58e-6))
+
+
+def test_bench_without_the_hidden_capacitance_line_fails(monkeypatch, tmp_path):
+    deck = tmp_path / "benches" / "sky130" / "zin.sp"
+    deck.parent.mkdir(parents=True)
+    deck.write_text(zin.bench_path("sky130").read_text().replace(".param cp_hidden=0\n", ""))
+    monkeypatch.setattr(zin, "root", tmp_path)
+    with pytest.raises(ZinError, match="cp_hidden"):
+        zin.bench_deck("sky130", 1e-15)

@@ -36,6 +36,10 @@ vp2 out 0 dc 0 ac 0 portnum 2 z0 50
 * bench capacitance at RFIN, which moves the peak of Re(Zin) into the sweep
 cadded rfin 0 {cp_added}
 
+* capacitance that the diode models hide at this frequency, computed by kouzin from the drawn diodes
+.param cp_hidden=0
+chidden rfin 0 {cp_hidden}
+
 .control
 set num_threads=1
 op

@@ -65,48 +65,19 @@ The SKY130 cell's current at tt and 27 C agrees with MP1 of the drawn block (65.
 
 ## The zin bench against the exact network
 
-`benches/KIT/zin.sp` puts a port at RFIN and sweeps the Cex side with alterparam at the centre frequency, once as drawn and once with 200 fF added at RFIN as a bench element, which moves the peak of Re(Zin) into the sweep. The SKY130 bench runs on the schematic netlist. The SG13G2 block is not drawn yet, so its bench carries the same input stage in kit devices: RFIN with its diodes (1.3 by 27.7 um each) and RP, CC of 25 by 25 um, RG, M1 and M2 of 30 fingers of 2 um, and ideal gate biases. `python -m kouzin.zin KIT FOLDER` runs the bench, builds the exact network from the characterisation runs at the bench's own operating point (M1, M2, the diodes, the MiMs and the poly resistors) and holds Re(Zin) to 10% at every point and the peak to 10% in Cex. Eq. 10 is printed beside it.
+`benches/KIT/zin.sp` puts a port at RFIN and sweeps the Cex side with alterparam at the centre frequency, once as drawn and once with 200 fF added at RFIN as a bench element, which moves the peak of Re(Zin) into the sweep. The SKY130 bench runs on the schematic netlist. The SG13G2 block is not drawn yet, so its bench carries the same input stage in kit devices: RFIN with its diodes (1.3 by 27.7 um each) and RP, CC of 25 by 25 um, RG, M1 and M2 of 30 fingers of 2 um, and ideal gate biases.
+
+The pad is sized with the diodes' capacitance at 1 MHz, and each bench adds at RFIN the capacitance that the diode models hide at the centre frequency, computed from the drawn diodes as their capacitance at 1 MHz less that at the centre frequency (design review DR-3). It is 54.5 fF on SG13G2 and zero on SKY130.
+
+`python -m kouzin.zin KIT FOLDER` runs the bench, builds the exact network from the characterisation runs at the bench's own operating point (M1, M2, the diodes, the MiMs and the poly resistors) and holds Re(Zin) to 10% at every point and the peak to 10% in Cex. Eq. 10 is printed beside it. From `python -m kouzin.zin sky130 build/kouzin/sky130/zin` and the same for sg13g2:
 
 | Kit | Sweep | Worst error of the exact network | Eq. 10 error | Peak, bench against exact |
 |---|---|---|---|---|
 | sky130 | as drawn | -3.7% | +9% to +86% | none inside the sweep |
-| sky130 | 200 fF added | -6.6% | +28% to +56% | 158 fF against 203 fF (+28%) |
-| sg13g2 | as drawn | -5.4% | +6% to +88% | none inside the sweep |
-| sg13g2 | 200 fF added | +8.2% | -2% to +68% | 62 fF against 150 fF (+142%) |
+| sky130 | 200 fF added | -6.6% | +29% to +56% | 158 fF against 203 fF (+28%) |
+| sg13g2 | as drawn | -7.2% | +21% to +40% | none inside the sweep |
+| sg13g2 | 200 fF added | +9.2% | -5% to +82% | 171 fF against 234 fF (+36%) |
 
-The curves hold. The peak position misses, because the top of each curve is flat within 2% over a factor of three in Cex, so a small error in height moves the peak far. The miss stands as a failing case and as `open:zin-peak`. Of the two planted patches in `tests/faults/`, the one that doubles gm fails the curve on both kits, and the one that drops Cp from the prediction fails on SKY130 but not on SG13G2, where the diode models show only 3.5 fF at 5.25 GHz (`open:zin-sg13g2-cp`).
+The curves hold. The peak position misses, because the top of each curve is flat within 2% over a factor of three in Cex, so a small error in height moves the peak far. The miss stands as a failing case and as `open:zin-peak`. Both planted patches in `tests/faults/`, one that drops Cp from the prediction and one that doubles gm, fail the curve on both kits.
 
-## The worked case
-
-`kouzin match sg13g2 --cp 235f --ls 1.5n --gm 29m` takes the SG13G2 device at the sweep point nearest 150 A/m (Vgs 0.9 V, Vds 0.6 V), sized to gm = 29 mS: 44.95 um, 6.9 mA, Cgs 66.6 fF, Cgd + Cgb 28.1 fF, gds 2.2 mS. The case file is `tests/cases/worked_case.toml`. At 5.25 GHz, with no board loss:
-
-| Cex | Ct | Eq. 10 | Validity of Eq. 10 | Exact |
-|---|---|---|---|---|
-| 0 fF | 66.6 fF | 38.0 ohm | 1.61 | 11.2 ohm |
-| 89.6 fF | 156.2 fF | 61.9 ohm | 1.93 | 22.9 ohm |
-| 273.1 fF | 339.7 fF | 74.8 ohm | 3.22 | 38.0 ohm |
-| 573.9 fF | 640.5 fF | 70.2 ohm | 32.1 | 48.4 ohm |
-| 832.1 fF | 898.7 fF | 62.8 ohm | 3.50 | 50.8 ohm |
-| 1206 fF | 1273 fF | 53.3 ohm | 1.66 | 50.3 ohm |
-
-| Peak | Ct | Re(Zin) |
-|---|---|---|
-| Eq. 10, Ct = a/b | 381.2 fF | 75.1 ohm |
-| exact | 1005 fF | 50.9 ohm |
-
-The exact Re(Zin) reaches 50 ohm at Cex 700.8 fF below the peak, where Lg from Im(Zin) = 0 is 0.728 nH, and at 1261 fF above it, where the pad is inductive (+7.7 ohm) and no series Lg tunes it. Eq. 13 gives no inductor at either point. With the plan's figures instead (`--ct 103f`, which replaces Cgs and leaves Cgd, Cgb and gds out), Eq. 10 reads 50.3 ohm where the network reads 22.1 ohm, the exact peak lies at Ct = 666.8 fF (54.6 ohm) against a/b = 381.2 fF, and the match below the peak is Cex 288.5 fF with Lg 1.770 nH, where Eq. 13 gives 0.697 nH. `tests/test_cli.py` holds these figures.
-
-## Gain ceilings
-
-`kouzin ceiling KIT --current I --density D` takes the device at density D, RL of 200 ohm as an assumed load, the board's Q of 30 and 0.3 ohm per nH of wire, Gp of 0 and the device at tt, and searches Ls from 0.3 to 3 nH and Cex from 0 to 2 pF:
-
-| Kit, current, density | Cp 75 fF | Cp 100 fF | Cp 150 fF | Cp 235 fF |
-|---|---|---|---|---|
-| sky130, 2.5 mA, 10 A/m | 17.0 dB | 16.4 dB | 15.2 dB | 13.3 dB |
-| sky130, 2.5 mA, 30 A/m | 19.3 dB | 18.2 dB | 16.2 dB | 12.8 dB |
-| sky130, 2.5 mA, 150 A/m | 14.3 dB | 12.3 dB | 8.6 dB | 3.3 dB |
-| sg13g2, 3 mA, 30 A/m | 10.5 dB | 9.8 dB | 8.1 dB | 4.6 dB |
-| sg13g2, 3 mA, 60 A/m | 11.7 dB | 10.4 dB | 7.8 dB | 3.7 dB |
-| sg13g2, 3 mA, 150 A/m | 10.8 dB | 8.8 dB | 4.9 dB | 0.8 dB |
-
-At Cp 235 fF the SG13G2 ceiling is 0.8 to 4.6 dB, as design review DR-1 found. Near 100 fF it is 8.8 to 10.4 dB before the cascode's drain node and the layout take their share, so the SG13G2 s21 row is at risk. Most of the best points sit at Ls of 0.4 to 0.6 nH, shorter than the 1 mm bondwire: the sizing needs the shortest wire as a bound (`open:sizing-shortest-wire`). The SKY130 first cut reaches 10.4 dB at tt against a ceiling of 16.4 dB at 10 A/m and Cp 100 fF, with its Ls of 1 nH, its cascode, RL of 197 ohm and its extracted parasitics.
+The drain node matters. With M1's drain held at AC ground, the exact network read up to 19% below the SKY130 bench at small Cex. The cascode's source admittance, the junctions on that node and the conductance of RG and RP brought it within 7%.
