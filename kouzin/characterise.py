@@ -380,7 +380,10 @@ def least_ratio(points):
 
 def nearest_density(sweep, density=NOISE_CURRENT_A_PER_M):
     """The sweep's Vgs whose drain current per width is nearest the given density."""
-    misses = [abs(current - density) for current in sweep["id_a_per_m"]]
+    currents = sweep["id_a_per_m"]
+    if not currents or len(currents) != len(sweep["vgs_v"]) or not all(map(math.isfinite, currents)):
+        raise SpiceError("the sweep's currents are missing, of another length than Vgs, or not finite")
+    misses = [abs(current - density) for current in currents]
     return sweep["vgs_v"][misses.index(min(misses))]
 
 

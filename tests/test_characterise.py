@@ -351,3 +351,15 @@ def test_ngspice_error_fails(tmp_path):
     with pytest.raises(SpiceError, match="ngspice"):
         characterise.operating_points("sg13g2", tmp_path, [0.6], process="zz")
     assert "section definition mos_zz not found" in (tmp_path / "operating_points" / "deck.out").read_text()
+
+
+@pytest.mark.parametrize("currents", [[100.0, math.nan, 160.0], [], [100.0, 160.0]])
+def test_nearest_density_refuses_a_garbled_sweep(currents):
+    with pytest.raises(characterise.SpiceError):
+        characterise.nearest_density({"vgs_v": [0.8, 0.9, 1.0], "id_a_per_m": currents})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_density_in_both_orders(order):
+    sweep = {"vgs_v": [0.8, 0.9, 1.0][::order], "id_a_per_m": [100.0, 149.0, 210.0][::order]}
+    assert characterise.nearest_density(sweep, 150.0) == 0.9
