@@ -46,6 +46,12 @@ class Kit:
                     f"w={width_um:g} l={length_um:g}")
         return f"x{name} {plus} {minus} {body} rppd w={width_um:g}u l={length_um:g}u"
 
+    def mim(self, name, plus, minus, width_um, length_um):
+        """One MiM capacitor card (cap_mim_m3_1 or cap_cmim)."""
+        if self.name == "sky130":
+            return f"x{name} {plus} {minus} sky130_fd_pr__cap_mim_m3_1 w={width_um:g} l={length_um:g}"
+        return f"x{name} {plus} {minus} cap_cmim w={width_um:g}u l={length_um:g}u"
+
     def corners(self):
         """The locked corners, each with its models, as (name, process, vdd, temp, res, cap)."""
         if not self.limits.is_file():

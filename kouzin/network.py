@@ -338,11 +338,12 @@ def _device(network, ls, cex):
     return gate, voltages[..., 1] / gate, voltages[..., 2] / gate, ct
 
 
+def _pad_from_gate(network, gate):
+    return 1 / (1 / (gate + _coupling(network)) + network.gp + 1j * network.omega * network.cp)
+
+
 def _pad(network, ls, cex):
-    w = network.omega
-    branch, ct = _branch(network, ls, cex)
-    gate = _device(network, ls, cex)[0]
-    return 1 / (1 / (gate + _coupling(network)) + network.gp + 1j * w * network.cp), branch, ct
+    return _pad_from_gate(network, _device(network, ls, cex)[0])
 
 
 def _gate_inductance(network, zpad):
@@ -352,13 +353,13 @@ def _gate_inductance(network, zpad):
 
 def _stage(network, ls, cex, lg):
     w = network.omega
-    zpad = _pad(network, ls, cex)[0]
+    gate_node, source, drain, _ = _device(network, ls, cex)
+    zpad = _pad_from_gate(network, gate_node)
     zin = zpad + 1j * w * lg + w * lg / network.lg_q
     s11 = (zin - PORT_OHM) / (zin + PORT_OHM)
 
     # one volt of emf behind the source port
     pad = zpad / (PORT_OHM + zin)
-    gate_node, source, drain, _ = _device(network, ls, cex)
     gate = pad * gate_node / (gate_node + _coupling(network))
     source, drain = gate * source, gate * drain
 
@@ -380,14 +381,14 @@ def _check_point(ls, cex):
 def exact_input_impedance(network, ls, cex):
     """Input impedance at the pad, before Lg, of the exact network (complex, ohm)."""
     ls, cex = _check_point(ls, cex)
-    return complex(_pad(network, ls, cex)[0])
+    return complex(_pad(network, ls, cex))
 
 
 def exact_real_part(network, ls, cex):
     """Re(Zin) at the pad against Cex (ohm); cex may be an array."""
     ls = _positive("ls", ls)
     cex = _array("cex", cex)
-    value = np.asarray(np.real(_pad(network, ls, cex)[0]))
+    value = np.asarray(np.real(_pad(network, ls, cex)))
     return float(value) if value.ndim == 0 else value
 
 
@@ -397,7 +398,7 @@ def exact_gate_inductance(network, ls, cex):
     Lg is in series with its own loss w Lg / Q, which is real, so Lg = -Im(Zpad) / w.
     """
     ls, cex = _check_point(ls, cex)
-    zpad = complex(_pad(network, ls, cex)[0])
+    zpad = complex(_pad(network, ls, cex))
     if not zpad.imag < 0:
         raise ValueError(f"Im(Zpad) = {zpad.imag:.4g} ohm is not capacitive, so no Lg cancels it")
     return -zpad.imag / network.omega
@@ -447,7 +448,7 @@ def exact_peak(network, ls, ct_max=None, points=400, refinements=60):
     grid = np.geomspace(network.cgs, ct_max, int(points))
 
     def height(ct):
-        return np.real(_pad(network, ls, np.maximum(ct - network.cgs, 0.0))[0])
+        return np.real(_pad(network, ls, np.maximum(ct - network.cgs, 0.0)))
 
     _, _, index = greatest(grid, height(grid))
     if index == len(grid) - 1:
@@ -468,7 +469,7 @@ def exact_peak(network, ls, ct_max=None, points=400, refinements=60):
 
 def _evaluate(network, ls_values, cex_values, s11_limit_db):
     ls, cex = np.meshgrid(ls_values, cex_values, indexing="ij")
-    zpad = _pad(network, ls, cex)[0]
+    zpad = _pad(network, ls, cex)
     lg = _gate_inductance(network, zpad)
     _, _, s11, s21 = _stage(network, ls, cex, np.nan_to_num(lg))
     s11_db, s21_db = to_db(s11), to_db(s21)

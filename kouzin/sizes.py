@@ -17,6 +17,9 @@ _suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, 
 _number = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
 
+_pair = re.compile(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)")
+
+
 class SizesError(ValueError):
     pass
 
@@ -85,12 +88,7 @@ def read(path):
             continue
         if not stripped.lower().startswith(".param"):
             raise SizesError(f"{path}:{number_}: not a .param line: {stripped!r}")
-        body = stripped[len(".param"):]
-        pairs = re.findall(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", body)
-        if not pairs or re.sub(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", "", body).strip():
-            raise SizesError(f"{path}:{number_}: cannot read {stripped!r}")
-        for key, text in pairs:
-            names[key.lower()] = _value(text, names)
+        _param_line(stripped, f"{path}:{number_}", names)
     if not names:
         raise SizesError(f"{path}: no .param line")
     return names
@@ -101,12 +99,15 @@ def parameters(text, where="deck"):
     names = {}
     for number_, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
-        if not stripped.lower().startswith(".param"):
-            continue
-        body = stripped[len(".param"):]
-        pairs = re.findall(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", body)
-        if not pairs or re.sub(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|\S+)", "", body).strip():
-            raise SizesError(f"{where}:{number_}: cannot read {stripped!r}")
-        for key, value in pairs:
-            names[key.lower()] = _value(value, names)
+        if stripped.lower().startswith(".param"):
+            _param_line(stripped, f"{where}:{number_}", names)
     return names
+
+
+def _param_line(stripped, where, names):
+    body = stripped[len(".param"):]
+    pairs = _pair.findall(body)
+    if not pairs or _pair.sub("", body).strip():
+        raise SizesError(f"{where}: cannot read {stripped!r}")
+    for key, text in pairs:
+        names[key.lower()] = _value(text, names)

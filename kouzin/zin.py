@@ -102,34 +102,35 @@ def drawn_stage(kit_name):
     return stage
 
 
-def mim_capacitance(kit_name, sides, folder):
-    """Capacitance of a square MiM of each side (um) at the kit's frequency, from the kit model."""
+def _small_signal(kit_name, cards, value, folder, title):
+    """One ac run at the kit's frequency of parts from a driven node to ground, a figure each."""
     kit = find_kit(kit_name)
-    model = {"sky130": "sky130_fd_pr__cap_mim_m3_1", "sg13g2": "cap_cmim"}[kit.name]
-    unit = "" if kit.name == "sky130" else "u"
     omega = 2 * math.pi * kit.frequency
     bench, control = [], [f"ac lin 1 {kit.frequency:g} {kit.frequency:g}"]
-    for index, (width, length) in enumerate(sides):
-        bench += [f"v{index} top{index} 0 dc 0 ac 1",
-                  f"xc{index} top{index} 0 {model} w={width:g}{unit} l={length:g}{unit}"]
-        control += characterise.report(f"c_{index}", f"imag(-i(v{index})) / {omega!r}")
-    deck = characterise.deck_text(f"capacitance of {model}", kit, "tt", 27, bench, control)
-    output = spice.run(deck, Path(folder) / "mim", kit.name)
-    found = characterise.read(output, [f"c_{index}" for index in range(len(sides))])
-    return [found[f"c_{index}"] for index in range(len(sides))]
+    for index, card in enumerate(cards):
+        bench += [f"v{index} top{index} 0 dc 0 ac 1", card(f"part{index}", f"top{index}")]
+        control += characterise.report(f"value_{index}", value(f"-i(v{index})", omega))
+    deck = characterise.deck_text(title, kit, "tt", 27, bench, control)
+    output = spice.run(deck, Path(folder) / title.split()[0], kit.name)
+    found = characterise.read(output, [f"value_{index}" for index in range(len(cards))])
+    return [found[f"value_{index}"] for index in range(len(cards))]
+
+
+def mim_capacitance(kit_name, sides, folder):
+    """Capacitance of each MiM (width, length in um) at the kit's frequency, from the kit model."""
+    kit = find_kit(kit_name)
+    cards = [lambda name, node, w=width, l=length: kit.mim(name, node, "0", w, l) for width, length in sides]
+    return _small_signal(kit.name, cards, lambda current, omega: f"imag({current}) / {omega!r}", folder,
+                         "mim capacitance")
 
 
 def resistance(kit_name, drawn, folder):
     """Resistance of each high-resistance poly resistor (width, length in um) at the kit's frequency."""
     kit = find_kit(kit_name)
-    bench, control = [], [f"ac lin 1 {kit.frequency:g} {kit.frequency:g}"]
-    for index, (width, length) in enumerate(drawn):
-        bench += [f"v{index} top{index} 0 dc 0 ac 1", kit.resistor(f"r{index}", f"top{index}", "0", "0", width, length)]
-        control += characterise.report(f"r_{index}", f"real(1 / -i(v{index}))")
-    deck = characterise.deck_text("poly resistance", kit, "tt", 27, bench, control)
-    output = spice.run(deck, Path(folder) / "resistors", kit.name)
-    found = characterise.read(output, [f"r_{index}" for index in range(len(drawn))])
-    return [found[f"r_{index}"] for index in range(len(drawn))]
+    cards = [lambda name, node, w=width, l=length: kit.resistor(name, node, "0", "0", w, l)
+             for width, length in drawn]
+    return _small_signal(kit.name, cards, lambda current, omega: f"real(1 / {current})", folder,
+                         "resistors at the frequency")
 
 
 def prediction(kit_name, op, stage, diodes, folder):

@@ -46,7 +46,7 @@ def nodal_stage(net, ls, cex, lg):
     return (zin - 50) / (zin + 50), 2 * out
 
 
-# paper equations by hand
+# paper equations against worked numbers
 
 def test_branch_by_hand():
     # Req = 29 mS * 1.5 nH / 103 fF = 422.33 ohm

@@ -22,7 +22,7 @@ def figures(gamma, delta, c, alpha):
     return noise.factor_to_db(fmin), noise.noise_resistance(gamma, alpha, GD0), 1 / zopt
 
 
-# equations by hand
+# equations against worked numbers
 
 def test_noise_factor_by_hand():
     # |0.02 - (0.01 + j 0.01)|^2 = 2e-4, times Rn / Gs = 100 / 0.02 = 5000, gives 1.0

@@ -29,7 +29,7 @@ meas sp mu_min min mu
 * Above the resonance of Ls with the LS node (10 to 11 GHz) the degeneration is
 * capacitive and the gate can show negative resistance. The bare nfet_01v8 of M1,
 * probed at its schematic bias, keeps power gain (U and MAG above 1) up to about
-* 1.3 THz at tt and 1.5 THz at ss, because the kit model has no gate resistance.
+* 1.3 THz at tt and 1.5 THz at ss (docs/calc/m1_power_gain.py), because the kit model has no gate resistance.
 * The sweep therefore ends at 1.6 THz. mu_min is printed once for each sweep and
 * the lower line is the figure.
 sp dec 100 7.2g 1.6t

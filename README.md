@@ -26,7 +26,7 @@ KIT is `sky130` or `sg13g2`. `docs/equations.md` gives the figures of both kits.
 
 ## Tools
 
-These come with the machine and are not installed by the project: ngspice 45, xschem, Magic, Netgen, KLayout and signoff. Python 3.11 with venv is needed for the package and its tests, which install pytest, numpy and the klayout module from PyPI. Every ngspice run of the project starts with the kit's own start-up lines (`kouzin.spice` writes them; `benches/sky130/.spiceinit` holds them for runs by hand), as signoff does.
+These come with the machine and are not installed by the project: ngspice 45, xschem, Magic, Netgen, KLayout and signoff. Python 3.11 with venv is needed for the package and its tests, which install pytest, numpy and the klayout module from PyPI. Every ngspice run of the project starts with the kit's own start-up lines (`kouzin.spice` writes them; `benches/sky130/.spiceinit` holds them for runs outside kouzin), as signoff does.
 
 signoff is the project's sign-off. It builds nothing: it runs the kit's DRC, LVS and extraction on the layouts and simulates the benches on the extracted netlists at every locked corner. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending` with its reason.
 

@@ -40,7 +40,7 @@ The rf bench drives the block from port 1 and loads it with port 2. Both ports a
 | nf_db | dB | noise figure from a 50 ohm source at 290 K, at 2.4 GHz |
 | mu_min | | least Edwards-Sinsky factor mu = (1 - \|S11\|^2) / (\|S22 - D S11*\| + \|S12 S21\|), D = S11 S22 - S12 S21 |
 
-mu_min is printed once for each sweep, and the lower of the two lines is the figure (signoff judges every value printed under the name). The second sweep is needed because Ls resonates with the capacitance of the LS node at 10 to 11 GHz, above which the degeneration is capacitive and the gate can show negative resistance. It ends above the frequency at which the kit model of the bare input device at M1's bias loses power gain, which the deck states, and that frequency is very high because the model has no gate resistance. Near the top of that sweep S21 vanishes and \|S11\| approaches 1, so mu approaches 1/\|S22\| from above and the second line is a floor set by the output, not a stability margin.
+mu_min is printed once for each sweep, and the lower of the two lines is the figure (signoff judges every value printed under the name). The second sweep is needed because Ls resonates with the capacitance of the LS node (1 nH with about 200 fF of diodes, pad and source junctions is 11.3 GHz), above which the degeneration is capacitive and the gate can show negative resistance. It ends above the frequency at which the kit model of the bare input device at M1's bias loses power gain (1.30 THz at tt and 1.46 THz at ss from `.venv/bin/python docs/calc/m1_power_gain.py`), and that frequency is very high because the model has no gate resistance. Near the top of that sweep S21 vanishes and \|S11\| approaches 1, so mu approaches 1/\|S22\| from above and the second line is a floor set by the output, not a stability margin.
 
 ## Noise figure
 

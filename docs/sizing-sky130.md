@@ -1,6 +1,6 @@
 # First-cut sizing of lna_sky130
 
-The first cut was sized by hand, before the design equations exist as code. Every number in `sizes/sky130.spice` came from one of the runs named below, all on the kit's combined models at tt and 27 C unless a row says otherwise. The later sizing procedure will replace this record.
+The first cut was sized before the design equations existed as code. Each number in `sizes/sky130.spice` is listed below with the run, the calculation or the rule that set it. Runs are on the kit's combined models at tt and 27 C unless a row says otherwise. The sizing procedure will replace this record.
 
 ## Circuit
 
@@ -25,9 +25,9 @@ Three choices differ from the plan's first sketch, each for a reason found in si
 | Size | Value | Source |
 |---|---|---|
 | M1 finger | 5 um by 0.15 um | `benches/sky130/op_sweep.sp`: at vgs 0.75 to 0.8 V one finger carries 37 to 74 uA with gm/id of 15.2 to 12.6 and fT of 25 to 40 GHz |
-| M1 and M2 fingers | 40 each | 2 to 3 mA puts each finger near 0.78 V of vgs, gm about 28 mS for M1 |
+| M1 and M2 fingers | 40 each | 2 to 3 mA puts each finger near 0.78 V of vgs; the op of `python -m kouzin.zin sky130` gives 2.22 mA and gm 30.6 mS for M1 |
 | ESD diodes | 42 um2, 59 um perimeter each | the floor of 35 um2 and 58 um, as a 1.5 um by 28 um strip |
-| Cp at RFIN, diodes only | 83 fF | ac run of the two diodes at RFIN's 0 V level: 58.8 fF (pw2nd at 0 V) and 23.8 fF (pd2nw at 1.8 V reverse) |
+| Cp at RFIN, diodes only | 83 fF | ac run of the two diodes at RFIN's 0 V level: 58.8 fF (pw2nd at 0 V) and 23.8 fF (pd2nw at 1.8 V reverse); `kouzin characterise sky130` gives the same from its per-area and per-perimeter figures |
 | Ls | 1 nH, one 1 mm bondwire | the shortest wire that reaches from a die pad to the board |
 | Cex | 3 um by 3 um (about 20 fF) | hand calculation below, `benches/sky130/match_sweep.sp`, then the retune on the extracted cell |
 | Lg | 9.2 nH, an 8.2 nH board part and the 1 nH input bondwire | the retune on the extracted cell; the schematic alone wants 12.5 nH |
@@ -35,7 +35,7 @@ Three choices differ from the plan's first sketch, each for a reason found in si
 | RL | res_high_po 5.73 um by 2.2 um (about 200 ohm) | headroom: 0.6 V of drop at 3 mA leaves M2 in saturation at 1.62 V |
 | RB | res_high_po 0.69 um by 2 um | set for about 2.5 mA at tt and 27 C and at most 5 mA at the hot fast corner, which drew 4.66 mA (`signoff run`, rf bench, idd_ma) |
 | RG, RP | res_high_po 0.35 um by 20 um and by 40 um | large against the input network, small against leakage |
-| cascode gate | diode-connected nfet over res_high_po 0.69 um by 12 um | 1.2 to 1.5 V over the corners, which keeps M1's drain near 0.45 V |
+| cascode gate | diode-connected nfet over res_high_po 0.69 um by 12 um | 1.22 to 1.69 V over the 18 corner and temperature points, which puts M1's drain at 0.37 to 0.81 V (op of the rf decks of the signoff run with Lg 9.2 nH) |
 
 ### Hand calculation with the exact input network
 
