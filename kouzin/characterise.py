@@ -18,13 +18,13 @@ REFERENCE_CORNER = "tt"
 REFERENCE_CELSIUS = 27
 RESULT_FILE = "characterisation.json"
 
-# beta multiplier sizes in um, multiplier is the finger count of MP2
+# beta multiplier sizes in um; MN1 and MN2 are mn1_nf and mn2_nf fingers of mn_w
 bias_defaults = {
-    "sky130": {"mp_w": 40.0, "mp_l": 1.0, "multiplier": 4, "mn_w": 10.0, "mn_l": 1.0,
-               "rb_w": 0.69, "rb_l": 2.0, "start_w": 1.0, "start_l": 0.5,
+    "sky130": {"mp_w": 20.0, "mp_l": 2.0, "mn_w": 20.0, "mn_l": 1.0, "mn1_nf": 2, "mn2_nf": 8,
+               "rb_w": 1.15, "rb_l": 2.0, "start_w": 1.0, "start_l": 0.5,
                "pull_w": 0.42, "pull_l": 8.0},
-    "sg13g2": {"mp_w": 20.0, "mp_l": 1.0, "multiplier": 4, "mn_w": 5.0, "mn_l": 1.0,
-               "rb_w": 0.5, "rb_l": 4.0, "start_w": 1.0, "start_l": 0.5,
+    "sg13g2": {"mp_w": 10.0, "mp_l": 1.0, "mn_w": 10.0, "mn_l": 1.0, "mn1_nf": 2, "mn2_nf": 8,
+               "rb_w": 1.0, "rb_l": 5.0, "start_w": 1.0, "start_l": 0.5,
                "pull_w": 0.3, "pull_l": 8.0},
 }
 
@@ -299,17 +299,16 @@ def area_perimeter_split(area_a, perimeter_a, value_a, area_b, perimeter_b, valu
 # constant-gm bias cell
 
 def bias_cell_bench(kit, vdd, sizes):
-    """pmos-referenced beta multiplier: MP1 diode, MP2 wider with RB in its source, nmos 1:1 mirror."""
-    multiplier = int(sizes["multiplier"])
+    """nmos-referenced beta multiplier: MN1 diode, MN2 wider with RB in its source, pmos 1:1 mirror."""
+    first, second = int(sizes["mn1_nf"]), int(sizes["mn2_nf"])
     return [
         f"vsupply vdd 0 dc {vdd:g}",
-        kit.mos("mp1", "vbp", "vbp", "vdd", "vdd", kit.pmos, sizes["mp_w"], sizes["mp_l"]),
-        kit.mos("mp2", "sense", "vbp", "np", "vdd", kit.pmos, sizes["mp_w"] * multiplier,
-                sizes["mp_l"], multiplier),
-        "vsense sense ncore dc 0",
-        kit.resistor("rb", "vdd", "np", "0", sizes["rb_w"], sizes["rb_l"]),
-        kit.mos("mn1", "ncore", "ncore", "0", "0", kit.nmos, sizes["mn_w"], sizes["mn_l"]),
-        kit.mos("mn2", "vbp", "ncore", "0", "0", kit.nmos, sizes["mn_w"], sizes["mn_l"]),
+        kit.mos("mp1", "ncore", "vbp", "vdd", "vdd", kit.mirror_pmos, sizes["mp_w"], sizes["mp_l"]),
+        kit.mos("mp2", "vbp", "vbp", "vdd", "vdd", kit.mirror_pmos, sizes["mp_w"], sizes["mp_l"]),
+        "vsense ncore sense dc 0",
+        kit.mos("mn1", "sense", "ncore", "0", "0", kit.nmos, sizes["mn_w"] * first, sizes["mn_l"], first),
+        kit.mos("mn2", "vbp", "ncore", "nr", "0", kit.nmos, sizes["mn_w"] * second, sizes["mn_l"], second),
+        kit.resistor("rb", "nr", "0", "0", sizes["rb_w"], sizes["rb_l"]),
         # start-up: mpull holds start high until ncore rises, and ms1 then lets go of vbp
         kit.mos("ms1", "vbp", "start", "0", "0", kit.nmos, sizes["start_w"], sizes["start_l"]),
         kit.mos("ms2", "start", "ncore", "0", "0", kit.nmos, sizes["start_w"], sizes["start_l"]),

@@ -14,6 +14,7 @@ class Kit:
     supply: float
     nmos: str
     pmos: str
+    mirror_pmos: str
     length_um: float
     finger_um: float
     diode_n: str
@@ -111,13 +112,14 @@ kits = {
     "sky130": Kit(
         name="sky130", frequency=2.4e9, supply=1.8,
         nmos="sky130_fd_pr__nfet_01v8", pmos="sky130_fd_pr__pfet_01v8",
+        mirror_pmos="sky130_fd_pr__pfet_01v8_lvt",
         length_um=0.15, finger_um=5.0,
         diode_n="sky130_fd_pr__diode_pw2nd_05v5", diode_p="sky130_fd_pr__diode_pd2nw_05v5",
         limits=root / "signoff" / "lna_sky130.limits.toml",
     ),
     "sg13g2": Kit(
         name="sg13g2", frequency=5.25e9, supply=1.2,
-        nmos="sg13_lv_nmos", pmos="sg13_lv_pmos",
+        nmos="sg13_lv_nmos", pmos="sg13_lv_pmos", mirror_pmos="sg13_lv_pmos",
         length_um=0.13, finger_um=2.0,
         diode_n="dantenna", diode_p="dpantenna",
         limits=root / "signoff" / "lna_sg13g2.limits.toml",

@@ -9,7 +9,7 @@ netlist = root / "build" / "netlist" / "lna_sky130.raw.spice"
 
 
 def block_reference_current(folder):
-    """Current of MP1 in the drawn block's own bias cell at tt and 27 C."""
+    """Current of MN1 in the drawn block's own bias cell at tt and 27 C."""
     deck = "\n".join([
         "bias cell of the lna_sky130 schematic",
         f".lib {spice.pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice tt",
@@ -21,7 +21,7 @@ def block_reference_current(folder):
         "vout rfout 0 1.4",
         "xdut rfin ls rfout vdd 0 lna_sky130",
         ".control", "op",
-        "let reference = @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[id]",
+        "let reference = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[id]",
         'echo "reference = $&reference"',
         ".endc", ".end", ""])
     return spice.values(spice.run(deck, folder, "sky130"), ["reference"])["reference"]

@@ -252,7 +252,7 @@ def test_bias_cell_uses_kit_poly_and_start_up(bias):
     name, folder, _ = bias
     deck = (folder / "bias" / "tt_27" / "deck.sp").read_text()
     resistor = {"sky130": "sky130_fd_pr__res_high_po", "sg13g2": "rppd"}[name]
-    assert f"xrb vdd np 0 {resistor} " in deck
+    assert f"xrb nr 0 0 {resistor} " in deck
     assert "xms1 vbp start 0 0" in deck
 
 
