@@ -48,6 +48,7 @@ class Canvas:
             size, space = (self.kit.licon, self.kit.licon_space) if cut == "licon" else self.kit.cut_rules[cut][:2]
         size_x, size_y = size if isinstance(size, tuple) else (size, size)
         space_x, space_y = space if isinstance(space, tuple) else (space, space)
+        area = db.DBox(self.snap_up(area.left), self.snap_up(area.bottom), area.right, area.top)
         if area.width() < size_x - 1e-6 or area.height() < size_y - 1e-6:
             raise ValueError(f"no room for {cut} in {area}")
         count_x = int((area.width() + space_x + 1e-6) // (size_x + space_x))
@@ -348,10 +349,11 @@ def check_fingers(kit, name, contacted, length):
         raise ValueError(f"{name}: length {length} is under {kit.poly_width}")
 
 
-def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None, contacted=0.36):
-    """nfet (kind 'n') or pfet (kind 'p'): gate contacts in a row above the fingers, sources down to a met1 bar,
-    drains up through met2 risers to a met2 bar over the gate row. Fingers wider than most are folded into equal
-    narrower ones. Wells and taps belong to the group."""
+def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None, contacted=0.36, low_vt=False, spread=0.6):
+    """nfet (kind 'n') or pfet (kind 'p'): gate contacts in a row above the fingers, sources in met1 and met2 down
+    to a met1 bar, drains up through met2 risers to a met2 bar over the gate row as wide as the device. Fingers
+    wider than most are folded into equal narrower ones. low_vt covers the diffusion with lvtn, and the source
+    metal reaches up to spread over the gates beside it. Wells and taps belong to the group."""
     canvas = Canvas(layout, kit, name)
     check_fingers(kit, name, contacted, length)
     if most and finger_width > most + 1e-9:
@@ -370,6 +372,8 @@ def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None
     diff = rect(0, 0, width, finger_width)
     canvas.box("diff", diff)
     canvas.box("nimplant" if kind == "n" else "pimplant", diff.enlarged(kit.implant_enclosure, kit.implant_enclosure))
+    if low_vt:
+        canvas.box("lvtn", diff.enlarged(kit.lvtn_past_gate, kit.lvtn_past_gate))
     for x0, x1 in gates:
         canvas.box("poly", rect(x0, -kit.poly_endcap, x1, finger_width + kit.poly_endcap))
 
@@ -380,14 +384,22 @@ def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None
     source_bar = (-0.3 - bar, -0.3)
     drain_bar = (metal_row[1] + 0.3, metal_row[1] + 0.3 + bar)
     sources, drains = [], []
-    for net, x0, x1 in columns:
+    # sources reach over their gates as far as the drain risers allow, and out to the left, but not towards the
+    # gate contact on the right
+    spread = max(0.0, min(length + contacted - metal_width / 2 - via_size / 2 - via_inset - kit.metal_space, spread))
+    for index, (net, x0, x1) in enumerate(columns):
         middle = (x0 + x1) / 2
         canvas.cuts("licon", rect(middle - kit.licon / 2, kit.licon_in_diff_end, middle + kit.licon / 2, finger_width - kit.licon_in_diff_end))
         canvas.box("li", rect(middle - kit.licon / 2, -0.02, middle + kit.licon / 2, finger_width + 0.02))
         canvas.cuts("mcon", rect(middle - kit.licon / 2, 0.06, middle + kit.licon / 2, finger_width - 0.06))
         column = rect(middle - metal_width / 2, 0, middle + metal_width / 2, finger_width)
         if net == "S":
+            column = rect(column.left - spread, column.bottom, column.right + (spread if index < fingers else 0), column.top)
             canvas.box("met1", rect(column.left, source_bar[1], column.right, column.top))
+            canvas.box("met2", rect(column.left, source_bar[0], column.right, column.top))
+            canvas.cuts("via1", rect(column.left + via_inset, via_inset, column.right - via_inset, finger_width - via_inset)
+                        if column.width() >= via_size + 2 * via_inset else
+                        rect(middle - via_size / 2, via_inset, middle + via_size / 2, finger_width - via_inset))
             sources.append(column)
         else:
             canvas.box("met1", column)
@@ -398,9 +410,7 @@ def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None
     source = rect(min(box.left for box in sources), source_bar[0], max(box.right for box in sources), source_bar[1])
     if source.width() < bar:
         source = rect(source.right - bar, source.bottom, source.right, source.top)
-    drain = rect(min(box.left for box in drains), drain_bar[0], max(box.right for box in drains), drain_bar[1])
-    if drain.width() < bar:
-        drain = rect(drain.left, drain.bottom, drain.left + bar, drain.top)
+    drain = rect(0, drain_bar[0], width, drain_bar[1])
     canvas.box("met1", source)
     canvas.box("met2", drain)
     gate = rect(width + 0.6, finger_width + 0.05, width + 0.6 + bar, finger_width + 0.05 + bar)

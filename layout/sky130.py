@@ -26,6 +26,7 @@ layers = {
     "poly_resistor": (66, 13),
     "diode": (81, 23),
     "capm": (89, 44),
+    "lvtn": (125, 44),
 }
 label_datatype = 5
 pin_datatype = 16
@@ -43,6 +44,10 @@ cut_rules = {
     "via3": (0.20, 0.20, 0.09, 0.065),
     "via4": (0.80, 0.80, 0.19, 0.31),
 }
+
+# met1 and met2 space, and met3 and met4 space beside metal over 3 um wide
+metal_space = 0.14
+wide_metal_space = 0.4
 
 # front end
 transistor_width = 0.42
@@ -66,6 +71,11 @@ npc_past_licon = 0.1
 
 nwell_past_ntap = 0.18
 ndiff_to_nwell = 0.34
+
+# lvtn: enclosure of the gate, space, and space to another gate across its source and drain
+lvtn_past_gate = 0.18
+lvtn_space = 0.38
+lvtn_to_gate_across = 0.235
 
 # res_high_po
 resistor_width = 0.35
