@@ -21,6 +21,10 @@ TRACK = 0.5
 PITCH = 1.0
 STUB = 0.5
 CLEAR = 1.5
+RISER_ROOM = 1.5
+COLUMN = 4.0
+PORT = 4.0
+PLATE_GAP = 1.0
 
 
 def square(x, y, side=STUB):
@@ -67,10 +71,10 @@ class Router:
                 y = track["y"]
                 self.canvas.box("met4", rect(track["low"] - TRACK / 2, y - TRACK / 2, track["high"] + TRACK / 2, y + TRACK / 2))
 
-    def points(self, pin, near=None):
-        """Centres for a stack on pin, nearest to near (or to the pin's centre) first."""
+    def points(self, pin):
+        """Centres for a stack on pin, nearest to the pin's centre first."""
         box, half = pin.box, STUB / 2
-        near = near or box.center()
+        near = box.center()
         xs = self.steps(box.left + half, box.right - half)
         ys = self.steps(box.bottom + half, box.top - half)
         if not xs:
@@ -85,7 +89,7 @@ class Router:
         count = int((high - low) / step + 1e-6)
         return [self.canvas.snap(low + index * step) for index in range(count + 1)] + [self.canvas.snap(high)]
 
-    def to_track(self, net, pin, name, near=None):
+    def to_track(self, net, pin, name):
         """Stack up from pin to met3, run met3 to the track and drop a via3 onto it. Returns the x used."""
         y_track = self.tracks[name]["y"]
         box = pin.box
@@ -93,7 +97,7 @@ class Router:
         shared = [(self.canvas.snap(other.center().x), self.canvas.snap(min(max(box.center().y, box.bottom + STUB / 2), box.top - STUB / 2)))
                   for other, other_net, _, solid in self.taken
                   if other_net == net and not solid and abs(other.width() - STUB) < 1e-6 and box.left - 0.1 <= other.center().x <= box.right + 0.1]
-        for x, y in shared + self.points(pin, near):
+        for x, y in shared + self.points(pin):
             run = rect(x - STUB / 2, min(y, y_track) - STUB / 2, x + STUB / 2, max(y, y_track) + STUB / 2)
             if self.clear(run, net):
                 if pin.layer != "met3":
@@ -103,19 +107,6 @@ class Router:
                 self.extend(name, x)
                 return x
         raise RuntimeError(f"no free way from {pin} to the {name} track")
-
-    def link(self, net, lower, upper, xs):
-        """A met3 vertical joining two tracks of one net, at the first free x of xs."""
-        y0, y1 = self.tracks[lower]["y"], self.tracks[upper]["y"]
-        for x in xs:
-            run = rect(x - STUB / 2, y0 - STUB / 2, x + STUB / 2, y1 + STUB / 2)
-            if self.clear(run, net):
-                self.metal3(run, net)
-                for name in (lower, upper):
-                    self.canvas.stack(square(x, self.tracks[name]["y"]), "met3", "met4")
-                    self.extend(name, x)
-                return x
-        raise RuntimeError(f"no free x to join {lower} and {upper}")
 
 
 def place_row(top, parts, x, y, gaps):
@@ -138,31 +129,79 @@ def union(boxes):
 
 # bias devices: name, kind, finger width, length, fingers, drain, gate, source
 # resistors give bottom end, None, top end
-# vbn devices left and vcas devices right, under their capacitors
+# MR, MN1 and RB, whose VSS ends the cell compares, come first, nearest the VSS pin
 BIAS = [
     ("mr", "n", "m1_wf", "m1_l", "1", "vbn", "vbn", "VSS"),
+    ("mn1", "n", "mn_w", "mn_l", "mn1_nf", "ncore", "ncore", "VSS"),
+    ("rb", "r", "rb_w", "rb_l", None, "nr", None, "VSS"),
+    ("mn2", "n", "mn_w", "mn_l", "mn2_nf", "vbp", "ncore", "nr"),
+    ("mp2", "p", "mp_w", "mp_l", "1", "vbp", "vbp", "VDD"),
+    ("mp1", "p", "mp_w", "mp_l", "1", "ncore", "vbp", "VDD"),
     ("mp4", "p", "mp_w", "mp_l", "1", "vbn", "vbp", "VDD"),
-    ("mp1", "p", "mp_w", "mp_l", "1", "vbp", "vbp", "VDD"),
-    ("mp2", "p", "mp_w", "mp_l", "mp2_nf", "ncore", "vbp", "np"),
-    ("ms3", "p", "msp_w", "msp_l", "1", "st", "VSS", "VDD"),
     ("mp3", "p", "mp_w", "mp_l", "1", "vcas", "vbp", "VDD"),
-    ("rb", "r", "rb_w", "rb_l", None, "np", None, "VDD"),
-    ("mn1", "n", "mn_w", "mn_l", "1", "ncore", "ncore", "VSS"),
-    ("mn2", "n", "mn_w", "mn_l", "1", "vbp", "ncore", "VSS"),
+    ("ms3", "p", "msp_w", "msp_l", "1", "st", "VSS", "VDD"),
     ("ms1", "n", "ms_w", "ms_l", "1", "vbp", "st", "VSS"),
     ("ms2", "n", "ms_w", "ms_l", "1", "st", "vcas", "VSS"),
     ("mc", "n", "mc_w", "mc_l", "1", "vcas", "vcas", "nc"),
     ("rc", "r", "rc_w", "rc_l", None, "nc", None, "VSS"),
 ]
+LOW_VT = {"mp1", "mp2", "mp3", "mp4"}
 FOLD = 20.0
 WELL_MARGIN = 0.4
+TAB = 2.0
+DROP = 2.5
+REACH = 1.0
 
 
-def bias_cell(canvas, router, kit, sizes, above_last):
+def widened(bar, ring, space):
+    """bar grown to TAB wide; an edge that would come within space of a side of ring runs on over that side."""
+    grow = max(0.0, (TAB - bar.width()) / 2)
+    left, right = bar.left - grow, bar.right + grow
+    if left < ring["ring_left"].box.right + space:
+        left = min(left, ring["ring"].box.left)
+    if right > ring["ring_right"].box.left - space:
+        right = max(right, ring["ring"].box.right)
+    return rect(left, bar.bottom, right, bar.top)
+
+
+def vss_tab(canvas, router, bar, ring):
+    """A source bar down across the substrate ring, met1 to met3, and on in met3 into the VSS plate."""
+    kit = canvas.kit
+    bar = widened(bar, ring, kit.metal_space)
+    bottom = ring["ring"].box.bottom
+    canvas.stack(rect(bar.left, bottom, bar.right, bar.top), "met1", "met3")
+    reach = canvas.box("met3", rect(bar.left, bottom - REACH, bar.right, bar.top))
+    router.obstacle(reach, "VSS", kit.wide_metal_space)
+
+
+def vdd_tab(canvas, router, bar, well, ring_bottom):
+    """A source bar down across the n-well ring, met1 to met4, and via4 up to the VDD plate."""
+    kit = canvas.kit
+    bar = widened(bar, well, kit.metal_space)
+    tab = canvas.stack(rect(bar.left, well["ring"].box.bottom, bar.right, bar.top), "met1", "met4")
+    router.obstacle(tab, "VDD", kit.wide_metal_space)
+    power = rect(bar.left, ring_bottom, bar.right, bar.top)
+    canvas.box("met4", power)
+    canvas.box("met5", power)
+    vias(canvas, "via4", power)
+
+
+def drop(canvas, router, head, ring_bottom):
+    """A resistor head up to met3 and a wide met3 column from it down over the resistor into the VSS plate."""
+    canvas.stack(head, "met1", "met3")
+    x = head.center().x
+    column = canvas.box("met3", rect(x - DROP / 2, ring_bottom - REACH, x + DROP / 2, head.top))
+    router.obstacle(column, "VSS", canvas.kit.wide_metal_space)
+
+
+def bias_cell(canvas, router, kit, sizes, above_last, keep=()):
     """The bias cell at the origin of its own canvas: a row of devices with the PMOS in an n-well ring, a
-    substrate ring round all, and a channel of met4 tracks below the ring and one above. Sources and bottom
-    resistor ends go to the channel below, drains, gates and top ends to the one above. above_last are nets
-    wanted outside above the cell, in the order of their tracks upwards."""
+    substrate ring round all, and a channel of met4 tracks above the ring for drains, gates and top ends.
+    VSS sources and ends reach down in met3 past the ring into the VSS plate that the block draws there,
+    VDD sources go up to met5, and a source on another net meets the bottom end of the resistor beside it.
+    above_last are nets wanted outside above the cell, in the order of their tracks upwards; keep holds spans
+    (net, x0, x1), measured from the left edge of the substrate ring, where only that net may come down to its
+    track from above. Returns the outer edge of the substrate ring."""
     layout = canvas.layout
     parts, kinds, nets = [], [], []
     for name, kind, width, length, fingers, *ends in BIAS:
@@ -171,18 +210,24 @@ def bias_cell(canvas, router, kit, sizes, above_last):
             parts.append(draw.poly_resistor(layout, kit, name, width, length))
         else:
             count = round(sizes_file.evaluate(fingers, sizes))
-            parts.append(draw.transistor(layout, kit, name, kind, width, length, count, most=FOLD))
+            parts.append(draw.transistor(layout, kit, name, kind, width, length, count, most=FOLD, low_vt=name in LOW_VT))
         kinds.append(kind)
         nets.append(ends)
-    # room for the well ring and resistor spacing
+    names = [row[0] for row in BIAS]
+
+    # room for the well ring, resistor spacing and lvtn
     well_side = WELL_MARGIN + kit.licon + 2 * kit.licon_in_tap_end + kit.nwell_past_ntap
     gaps = []
-    for pair in zip(kinds, kinds[1:]):
+    for index in range(len(parts) - 1):
+        pair = kinds[index:index + 2]
         gap = 1.4
         if "p" in pair and len(set(pair)) > 1:
             gap = well_side + max(kit.ndiff_to_nwell, kit.resistor_to_diff) + 1.0
         if "r" in pair:
             gap = max(gap, kit.resistor_to_diff + 2.0)
+        low = [name in LOW_VT for name in names[index:index + 2]]
+        if any(low):
+            gap = max(gap, kit.lvtn_space if all(low) else kit.lvtn_to_gate_across)
         gaps.append(gap)
     placed = place_row(canvas, parts, 0, 0, gaps)
 
@@ -192,36 +237,51 @@ def bias_cell(canvas, router, kit, sizes, above_last):
     ring = draw.guard_ring(canvas, "substrate", everything.enlarged(0.55, 0.55))
     outer = ring["ring"].box
 
-    below, above = ["VSS", "VDD"], ["VSS", "VDD"]
+    above = ["VSS"]
     for kind, (drain, gate, source) in zip(kinds, nets):
-        below.append(drain if kind == "r" else source)
-        above += [source] if kind == "r" else [drain, gate]
-    below = list(dict.fromkeys(below))
+        if kind != "r":
+            above += [drain, gate]
+        elif source != "VSS":
+            above.append(source)
     above = [net for net in dict.fromkeys(above) if net not in above_last] + list(above_last)
-    for index, net in enumerate(below):
-        router.track(f"below_{net}", net, canvas.snap(outer.bottom - PITCH - index * PITCH))
     for index, net in enumerate(above):
         router.track(f"above_{net}", net, canvas.snap(outer.top + PITCH + index * PITCH))
+    highest = max(track["y"] for track in router.tracks.values())
+    for net, x0, x1 in keep:
+        y = router.tracks[f"above_{net}"]["y"]
+        router.obstacle(rect(outer.left + x0, y - STUB / 2, outer.left + x1, highest + STUB / 2), net)
+
+    # supplies and joins first, so that the routes up to the tracks keep clear of them
+    joined = set()
+    for index, (name, kind, (drain, gate, source), pins) in enumerate(zip(names, kinds, nets, placed)):
+        if kind == "r":
+            if source == "VSS":
+                drop(canvas, router, pins["top"].box, outer.bottom)
+            continue
+        bar = pins["source"].box
+        if source == "VSS":
+            vss_tab(canvas, router, bar, ring)
+        elif source == "VDD":
+            vdd_tab(canvas, router, bar, well, outer.bottom)
+        else:
+            beside = [other for other in (index - 1, index + 1) if 0 <= other < len(BIAS) and kinds[other] == "r" and nets[other][0] == source]
+            if not beside:
+                raise ValueError(f"{name}: no resistor beside it ends on {source}")
+            head = placed[beside[0]]["bottom"].box
+            canvas.stack(rect(min(head.left, bar.left), head.bottom, max(head.right, bar.right), bar.top), "met1", "met2")
+            joined.add(beside[0])
+    for index, kind in enumerate(kinds):
+        if kind == "r" and index not in joined:
+            raise ValueError(f"{names[index]}: no transistor beside it has its source on {nets[index][0]}")
 
     for kind, (drain, gate, source), pins in zip(kinds, nets, placed):
         if kind == "r":
-            router.to_track(drain, pins["bottom"], f"below_{drain}")
-            router.to_track(source, pins["top"], f"above_{source}")
+            if source != "VSS":
+                router.to_track(source, pins["top"], f"above_{source}")
             continue
-        router.to_track(source, pins["source"], f"below_{source}")
         router.to_track(drain, pins["drain"], f"above_{drain}")
         router.to_track(gate, pins["gate"], f"above_{gate}")
-    router.to_track("VSS", ring["ring_bottom"], "below_VSS")
     router.to_track("VSS", ring["ring_top"], "above_VSS")
-    router.to_track("VDD", well["ring_bottom"], "below_VDD")
-    router.to_track("VDD", well["ring_top"], "above_VDD")
-
-    # cross links left of the ring
-    x = outer.left - 0.3 - STUB / 2
-    for net in below:
-        if net in above and net not in ("VSS", "VDD"):
-            router.link(net, f"below_{net}", f"above_{net}", [canvas.snap(x)])
-            x -= PITCH
     return outer
 
 
@@ -355,7 +415,7 @@ def build(kit_name, sizes_path):
     vias(top, "via1", rect(head.left, max(drain.bottom, head.bottom), head.right, min(drain.top, head.top)))
     rfout = rect(head.left, drain.bottom, head.right, drain.top)
 
-    # RP, Cc, RG and the decoupling capacitors
+    # RP, Cc and RG
     rp_canvas = draw.poly_resistor(layout, kit, "rp", sizes["rp_w"], sizes["rp_l"])
     rp = top.place_box(rp_canvas, vdd_spine[1] + CLEAR, rfin_bus[1] + 0.6)
     bottom = rp["bottom"].box
@@ -385,55 +445,82 @@ def build(kit_name, sizes_path):
     for end, net in (("bottom", "gate"), ("top", "vbn")):
         router.obstacle(square(rg[end].box.center().x, rg[end].box.center().y), net)
 
-    cdn_canvas = draw.mim(layout, kit, "cdn", sizes["cdec_w"], sizes["cdec_l"])
-    cdc_canvas = draw.mim(layout, kit, "cdc", sizes["cdec_w"], sizes["cdec_l"])
-    cdn = top.place_box(cdn_canvas, rg["bounds"].box.right + 2.0, plate.bottom)
-    cdc = top.place_box(cdc_canvas, cdn["bottom"].box.right, plate.bottom)
-    decap = cdn["bottom"].box + cdc["bottom"].box
-    router.obstacle(decap, "VSS", kit.capm_to_met3)
-    hook(top, rg["top"].box, cdn["top"].box)
-
     # bias cell under the LS bus
     bias = Canvas(layout, kit, "bias")
     bias_router = Router(bias)
-    bias_cell(bias, bias_router, kit, sizes, ["vcas", "vbn"])
+    # G2 comes down to the vcas track through the tracks of the cell, so the cell's own routes stay out of its way
+    left = vdd_spine[1] + CLEAR
+    keep = [("vcas", gate2.left - left, gate2.right - left)]
+    ring = bias_cell(bias, bias_router, kit, sizes, ["vcas", "vbn"], keep)
     highest = max(track["y"] for track in bias_router.tracks.values())
-    dx = top.snap(vdd_spine[1] + CLEAR - bias.bounds().left)
+    dx = top.snap(left - ring.left)
     dy = top.snap(min(ls_bus[0], pair["ring"].box.bottom, rl["bottom"].box.bottom) - 1.5 - highest)
     top.place(bias, dx, dy)
     shifted(router, bias_router, dx, dy)
-    if bias.bounds().bottom + dy < 0:
-        raise RuntimeError("the bias cell is too tall for the space under the LS bus")
+    ring = ring.moved(dx, dy)
+    tracks_top = highest + dy + TRACK / 2
+    if ring.bottom < REACH:
+        raise RuntimeError("the bias cell leaves no room for the VSS plate under it")
 
-    # VDD spine and RL
-    for name in ("above_VDD", "below_VDD"):
-        track = router.tracks[name]
-        top.stack(rect(vdd_spine[0], track["y"] - 0.4, vdd_spine[1], track["y"] + 0.4), "met2", "met4")
-        router.extend(name, (vdd_spine[0] + vdd_spine[1]) / 2)
-    router.to_track("VDD", rl["bottom"], "above_VDD")
+    # CDV beside RL, with room between them for the vbn riser; CDN and CDC above it share its VSS plate
+    # through a met3 bridge, since the kit wants bottom plates of different capacitors 1.2 um apart
+    cdv_canvas = draw.mim(layout, kit, "cdv", sizes["cdv_w"], sizes["cdv_l"])
+    cdn_canvas = draw.mim(layout, kit, "cdn", sizes["cdec_w"], sizes["cdec_l"])
+    cdc_canvas = draw.mim(layout, kit, "cdc", sizes["cdec_w"], sizes["cdec_l"])
+    cdv = top.place_box(cdv_canvas, rl["bounds"].box.right + RISER_ROOM, tracks_top + kit.capm_to_met3)
+    plate = cdv["bottom"].box
+    cdn = top.place_box(cdn_canvas, rg["bounds"].box.right + 2.0, plate.top + PLATE_GAP)
+    cdc = top.place_box(cdc_canvas, cdn["bottom"].box.right, plate.top + PLATE_GAP)
+    top.box("met3", rect(plate.left, plate.top, plate.right, plate.top + PLATE_GAP))
+    hook(top, rg["top"].box, cdn["top"].box)
+    for cap in (cdv, cdn, cdc):
+        router.obstacle(cap["bottom"].box, "VSS", kit.capm_to_met3)
+    if cdv["bottom"].box.left < cdn["bottom"].box.left or cdv["bottom"].box.right > cdc["bottom"].box.right:
+        raise RuntimeError("CDN and CDC no longer cover CDV, whose plate shares their VSS")
+
+    # VSS plate under the bias cell, with a column up the right past the tracks into CDV
+    lowest = min(placed[name]["strip"].box.bottom for name in ("xdsn", "xdsp"))
+    under_diodes = min(ring.bottom, lowest - kit.wide_metal_space)
+    column = rect(ring.right + 1.0, 0, ring.right + 1.0 + COLUMN, plate.bottom + COLUMN)
+    top.box("met3", rect(vss_spine[0], 0, ring.left, under_diodes))
+    top.box("met3", rect(ring.left, 0, column.right, ring.bottom))
+    top.box("met3", column)
+    top.box("met3", rect(min(plate.right - COLUMN, column.left), plate.bottom, column.right, column.top))
+    vias(top, "via2", rect(vss_spine[0], 0, vss_spine[1], under_diodes))
+    router.obstacle(column, "VSS", kit.wide_metal_space)
+    x = top.snap(column.center().x)
+    top.stack(square(x, router.tracks["above_VSS"]["y"]), "met3", "met4")
+    router.extend("above_VSS", x)
+
+    # VDD plate in met5 over the bias cell, RL and CDV
+    top.box("met5", rect(vdd_spine[0], 0, column.right, tracks_top))
+    top.box("met5", rect(rl["bounds"].box.left - 0.5, ring.bottom, cdv["top"].box.right, cdv["top"].box.top))
+    vias(top, "via4", cdv["top"].box)
+
+    # RL's VDD end and the VDD spine up to the plate
+    head = rl["bottom"].box
+    top.stack(head, "met1", "met4")
+    vias(top, "via4", head)
+    router.obstacle(head, "VDD")
+    joint = rect(vdd_spine[0], ring.bottom + 1.0, vdd_spine[1], ring.bottom + 3.0)
+    top.stack(joint, "met2", "met4")
+    vias(top, "via4", joint)
 
     # pair ring and G2 riser
     router.to_track("VSS", pair["ring_bottom"], "above_VSS")
     riser = Pin("met1", rect(gate2.left, drain.top + 0.4, gate2.right, gate2.top))
     router.to_track("vcas", riser, "above_vcas")
 
-    # decoupling plate to VSS
-    edge = Pin("met3", rect(decap.left + 1.0, decap.bottom, decap.right - 1.0, decap.bottom + STUB))
-    router.to_track("VSS", edge, "above_VSS", near=db.DPoint(decap.left, decap.bottom))
-
-    # vbn and vcas up into their capacitors
+    # vbn up between RL and CDV into CDN, vcas up beside the VSS column into CDC
     vbn, vcas = router.tracks["above_vbn"], router.tracks["above_vcas"]
-    x_vbn = top.snap(cdn["top"].box.center().x)
+    x_vbn = top.snap((head.right + cdv["top"].box.left) / 2)
     router.extend("above_vbn", x_vbn)
     top.box("met4", rect(x_vbn - TRACK / 2, vbn["y"], x_vbn + TRACK / 2, cdn["top"].box.bottom + 0.5))
-    capm = cdc["top"].box
-    for x_vcas in router.steps(capm.left + 1.0, capm.right - 1.0, 0.5):
-        if x_vcas - 1.0 > vbn["high"]:
-            break
-    else:
+    x_vcas = top.snap(max(column.right, cdv["top"].box.right) + 1.0 + TRACK / 2)
+    if x_vcas > cdc["top"].box.right - 1.0:
         raise RuntimeError("no way up from vcas into its capacitor")
     router.extend("above_vcas", x_vcas)
-    top.box("met4", rect(x_vcas - TRACK / 2, vcas["y"], x_vcas + TRACK / 2, capm.bottom + 0.5))
+    top.box("met4", rect(x_vcas - TRACK / 2, vcas["y"], x_vcas + TRACK / 2, cdc["top"].box.bottom + 0.5))
 
     router.draw_tracks()
 
@@ -443,10 +530,10 @@ def build(kit_name, sizes_path):
     pin = rect(right - 1.0, rfout.bottom, right, rfout.top)
     top.pin_shape("met2", pin)
     top.label("met2", "RFOUT", pin.center().x, pin.center().y)
-    for net, spine in (("VSS", vss_spine), ("VDD", vdd_spine)):
-        pin = rect(spine[0], 0, spine[1], 1.0)
-        top.pin_shape("met2", pin)
-        top.label("met2", net, pin.center().x, pin.center().y)
+    for net, metal, pin in (("VSS", "met3", rect(vss_spine[0], 0, vss_spine[0] + PORT, 1.0)),
+                            ("VDD", "met5", rect(vdd_spine[0], 0, vdd_spine[0] + PORT, 1.0))):
+        top.pin_shape(metal, pin)
+        top.label(metal, net, pin.center().x, pin.center().y)
     return layout, top
 
 
