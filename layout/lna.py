@@ -21,6 +21,9 @@ TRACK = 0.5
 PITCH = 1.0
 STUB = 0.5
 CLEAR = 1.5
+STRIPE = 1.5
+STRIPE_PITCH = 6.0
+LANDING = 3.0
 
 
 def square(x, y, side=STUB):
@@ -325,20 +328,23 @@ def build(kit_name, sizes_path):
     router.obstacle(plate, "LS", kit.capm_to_met3)
 
     # LS to the source band
-    x = gate1.center().x
-    top.box("met2", rect(gate1.left, source.bottom, source.left, source.top))
-    y = source.center().y
-    top.stack(square(x, y), "met2", "met3")
-    top.box("met3", rect(x - STUB / 2, ls_bus[0], x + STUB / 2, y + STUB / 2))
-    top.box("met3", rect(ls_neck.left, ls_bus[0], x + STUB / 2, ls_bus[1]))
-    router.obstacle(rect(ls_neck.left, ls_bus[0], x + STUB / 2, y + STUB / 2), "LS")
+    # met4 and met5 planes run from the pad under the pair and up over the source band, so that no via stack or
+    # narrow wire sits in the source current
+    top.box("met3", rect(ls_neck.left, ls_bus[0], plate.right, ls_bus[1]))
+    router.obstacle(rect(ls_neck.left, ls_bus[0], plate.right, ls_bus[1]), "LS")
+    wide = kit.wide_metal_space["met4"]
+    below = rect(ls_neck.left, ls_bus[0], source.right, min(capm.bottom - wide, source.top))
+    top.box("met4", below)
+    top.box("met4", rect(source.left, ls_bus[0], source.right, source.top))
+    top.box("met5", rect(ls_neck.left, ls_neck.bottom, source.right, below.top))
+    vias(top, "via3", rect(ls_neck.right + 0.2, ls_bus[0], plate.right, ls_bus[1]))
+    vias(top, "via4", rect(ls_neck.right + 0.5, ls_bus[0], source.right, below.top))
 
     # gate bus
-    y = gate1.top - STUB / 2
-    top.stack(square(x, y), "met1", "met4")
-    router.obstacle(square(x, y), "gate")
-    top.box("met4", rect(x - STUB / 2, y - STUB / 2, x + STUB / 2, gate_bus[1]))
-    top.box("met4", rect(capm.left, gate_bus[0], x + STUB / 2, gate_bus[1]))
+    landing = top.stack(rect(gate1.left, gate1.bottom, gate1.left + LANDING, gate1.top), "met1", "met4")
+    top.box("met4", rect(landing.left, landing.bottom, landing.left + STRIPE, gate_bus[1]))
+    top.box("met4", rect(capm.left, gate_bus[0], landing.left + STRIPE, gate_bus[1]))
+    router.obstacle(landing, "gate")
 
     # pair ring to the VSS spine
     ring = pair["ring_left"].box
@@ -347,13 +353,15 @@ def build(kit_name, sizes_path):
     vias(top, "via1", rect(vss_spine[0], y - 0.4, vss_spine[1], y + 0.4))
 
     # RL on the drain band
+    # the drain crosses the G1 riser on met4 alone, the metal farthest from it
     rl_canvas = draw.poly_resistor(layout, kit, "rl", sizes["rl_w"], sizes["rl_l"])
     head = rl_canvas.pins["top"].box
     rl = top.place(rl_canvas, pair["ring"].box.right + CLEAR - rl_canvas.bounds().left, drain.center().y - head.center().y)
     head = rl["top"].box
-    top.box("met2", rect(drain.right, drain.bottom, head.right, drain.top))
-    vias(top, "via1", rect(head.left, max(drain.bottom, head.bottom), head.right, min(drain.top, head.top)))
-    rfout = rect(head.left, drain.bottom, head.right, drain.top)
+    top.box("met4", rect(drain.right, drain.bottom, head.right, drain.top))
+    top.stack(head, "met1", "met4")
+    router.obstacle(head, "RFOUT")
+    rfout = head
 
     # RP, Cc, RG and the decoupling capacitors
     rp_canvas = draw.poly_resistor(layout, kit, "rp", sizes["rp_w"], sizes["rp_l"])
@@ -376,8 +384,15 @@ def build(kit_name, sizes_path):
     router.obstacle(plate, "RFIN", kit.capm_to_met3)
     top.box("met3", rect(rfin_neck.left, rfin_bus[0], plate.left, rfin_bus[1]))
     router.obstacle(rect(rfin_neck.left, rfin_bus[0], plate.left, rp["bottom"].box.top), "RFIN")
-    x = pair["gate1"].box.center().x
-    top.box("met4", rect(x - 0.5, gate_bus[0], x + 0.5, capm.bottom + 0.5))
+
+    # stripes from Cc's top plate down to the upper G1 strap
+    low = max(landing.right + 1.0, capm.left) + LANDING / 2
+    high = min(gate1.right, capm.right) - LANDING / 2
+    count = max(1, round((high - low) / STRIPE_PITCH) + 1)
+    for index in range(count):
+        x = top.snap(low + index * (high - low) / max(1, count - 1))
+        top.stack(rect(x - LANDING / 2, gate1.bottom, x + LANDING / 2, gate1.top), "met1", "met4")
+        top.box("met4", rect(x - STRIPE / 2, gate1.bottom, x + STRIPE / 2, capm.bottom + 0.5))
 
     rg_canvas = draw.poly_resistor(layout, kit, "rg", sizes["rg_w"], sizes["rg_l"])
     rg = top.place_box(rg_canvas, plate.right + 2.0, capm.bottom)
@@ -414,7 +429,7 @@ def build(kit_name, sizes_path):
 
     # pair ring and G2 riser
     router.to_track("VSS", pair["ring_bottom"], "above_VSS")
-    riser = Pin("met1", rect(gate2.left, drain.top + 0.4, gate2.right, gate2.top))
+    riser = Pin("met1", rect(gate2.left, gate2.bottom, gate2.right, drain.bottom - 0.4))
     router.to_track("vcas", riser, "above_vcas")
 
     # decoupling plate to VSS

@@ -228,13 +228,41 @@ def poly_resistor(layout, kit, name, width, length):
     return canvas
 
 
-def _gate_row(canvas, fingers, pieces, edge, direction, distance):
-    """One row of gate contacts beside a diffusion edge: fingers reach the row, pieces join them in it.
-    direction is +1 above the edge, -1 below. Returns the y spans of the met1 strap and of the npc, and the
-    x span of the poly."""
+def stack_pieces(canvas, area, bottom, top, piece=2.0, gap=1.0):
+    """The metals from bottom to top over area, joined by cut arrays in pieces along its longer side.
+    Magic takes a whole array as one contact tied to one point, so a long strap must be cut up for its layers to
+    extract in parallel."""
     kit = canvas.kit
-    contact = (distance, distance + kit.licon)
-    poly = (contact[0] - kit.licon_in_poly, contact[1] + kit.licon_in_poly)
+    names = kit.metals[kit.metals.index(bottom):kit.metals.index(top) + 1]
+    for name in names:
+        canvas.box(name, area)
+    along = area.width() >= area.height()
+    length = area.width() if along else area.height()
+    count = max(1, int((length + gap) // (piece + gap)))
+    step = (length + gap) / count
+    for lower in names[:-1]:
+        cut = kit.cuts[lower]
+        size, space, below, above = kit.cut_rules[cut]
+        inset = max(below, above)
+        for index in range(count):
+            low, high = index * step, index * step + step - gap
+            part = (rect(area.left + low, area.bottom, area.left + high, area.top) if along
+                    else rect(area.left, area.bottom + low, area.right, area.bottom + high))
+            canvas.cuts(cut, part.enlarged(-inset, -inset), size, space)
+    return area
+
+
+def _gate_row(canvas, fingers, pieces, edge, direction, distance, depth=1, start=None):
+    """One row of gate contacts beside a diffusion edge: fingers reach the row, pieces join them in it.
+    direction is +1 above the edge, -1 below. The row is depth contacts deep, and its pieces begin start from the
+    edge (by default at their contacts). Returns the y spans of the met1 strap and of the npc, and the x span of
+    the poly."""
+    kit = canvas.kit
+    contact = (distance, distance + depth * kit.licon + (depth - 1) * kit.licon_space)
+    poly = (contact[0] - kit.licon_in_poly if start is None else start, contact[1] + kit.licon_in_poly)
+    # mcon is pitched wider than licon, so a deeper row lands its mcon on a little more li
+    mcon_size, mcon_space = kit.cut_rules["mcon"][:2]
+    grow = max(0.0, (depth * mcon_size + (depth - 1) * mcon_space - (contact[1] - contact[0])) / 2)
 
     def span(low, high):
         return tuple(sorted((edge + direction * low, edge + direction * high)))
@@ -252,24 +280,56 @@ def _gate_row(canvas, fingers, pieces, edge, direction, distance):
         reach = [min(reach[0], x0), max(reach[1], x1)]
         inside = rect(x0 + kit.licon_in_poly_end, contact_y[0], x1 - kit.licon_in_poly_end, contact_y[1])
         canvas.cuts("licon", inside)
-        canvas.box("li", inside.enlarged(kit.li_past_licon, 0))
-        canvas.cuts("mcon", inside)
-    return span(contact[0] - 0.03, contact[1] + 0.03), span(contact[0] - kit.npc_past_licon, contact[1] + kit.npc_past_licon), reach
+        landing = inside.enlarged(0, grow)
+        canvas.box("li", landing.enlarged(kit.li_past_licon, 0))
+        canvas.cuts("mcon", landing)
+    return (span(contact[0] - grow - 0.03, contact[1] + grow + 0.03),
+            span(contact[0] - kit.npc_past_licon, contact[1] + kit.npc_past_licon), reach)
 
 
-def gate_distances(kit):
-    """Distances from the diffusion edge to the contacts of the near and the far gate row."""
+def gate_distances(kit, depth=1):
+    """Distances from the diffusion edge to the contacts of the near and the far gate row, for a near row depth
+    contacts deep."""
     near = max(kit.poly_licon_to_diff, kit.poly_licon_to_pdiff) + 0.03
-    far = near + kit.licon + 2 * kit.licon_in_poly + kit.poly_space
+    far = near + depth * kit.licon + (depth - 1) * kit.licon_space + 2 * kit.licon_in_poly + kit.poly_space
     return round(near, 4), round(far, 4)
 
 
-def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacted=0.30):
+def gate_pieces(kit, gates, part):
+    """Poly pieces that join each run of neighbouring gates of one part in a gate row, out to the poly space from
+    the other part's gates beside them. A run at an end of the row gets a piece as wide as the others."""
+    runs, index = [], 0
+    while index < len(gates):
+        if gates[index][0] != part:
+            index += 1
+            continue
+        end = index
+        while end + 1 < len(gates) and gates[end + 1][0] == part:
+            end += 1
+        left = gates[index - 1][2] + kit.poly_space if index > 0 else None
+        right = gates[end + 1][1] - kit.poly_space if end + 1 < len(gates) else None
+        runs.append((left, right, gates[index][1], gates[end][2]))
+        index = end + 1
+    inner = [right - left for left, right, _, _ in runs if left is not None and right is not None]
+    wide = max(inner) if inner else 2 * kit.licon + kit.licon_space + 2 * kit.licon_in_poly_end
+    pieces = []
+    for left, right, x0, x1 in runs:
+        if left is None:
+            left = (right if right is not None else x1) - wide
+        if right is None:
+            right = left + wide
+        pieces.append((round(min(left, x0), 4), round(max(right, x1), 4)))
+    return pieces
+
+
+def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacted=0.30, margin=0.3, strap=0.6):
     """M1 (input) and M2 (cascode) in one diffusion, S G1 C G2 D G2 C G1 S along x.
 
-    Every region is contacted, so that met2 bands over the fingers can strap S (bottom), C (middle) and D (top).
-    Above and below, a near gate row joins each G2 pair and a far row is one poly bar over all G1. G1 meets a
-    met1 riser on the left, G2 one on the right."""
+    Every region is contacted, so that met2 bands over the fingers can strap S (bottom), D (middle) and C (top);
+    S and D are stacked to met4 along their bands. The bands and the column metal stay margin inside the ends of
+    the fingers. Above and below, a near row joins the G1 fingers in pieces two contacts deep, under a met1 strap
+    of width strap, and a far row is one poly bar over all G2. Risers at both ends join the two G1 straps, and one
+    on the right the G2 rows."""
     canvas = Canvas(layout, kit, name)
     check_fingers(kit, name, contacted, min(length1, length2))
     sequence = [("S", None)]
@@ -293,51 +353,63 @@ def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacte
     for _, x0, x1 in gates:
         canvas.box("poly", rect(x0, -kit.poly_endcap, x1, finger_width + kit.poly_endcap))
 
-    # columns and the three met2 bands
+    # columns and the met2 bands
+    # the drain band keeps to the middle and all keep clear of the G1 straps, since the gate is the node that
+    # suffers most from coupling
     via_size, _, _, via_inset = kit.cut_rules["via1"]
-    band_space = 0.3
-    band = canvas.snap_down((finger_width - 2 * band_space) / 3)
-    if band < via_size + 2 * via_inset:
-        raise ValueError(f"fingers of {finger_width} um leave no room for three met2 bands")
-    bands = {"S": (0, band), "C": (band + band_space, 2 * band + band_space), "D": (finger_width - band, finger_width)}
-    for low, high in bands.values():
-        canvas.box("met2", rect(0, low, width, high))
+    cascode_band, band_space = 0.5, 0.4
+    shared = finger_width - 2 * margin - cascode_band - 2 * band_space
+    source_band = canvas.snap_down(0.4 * shared)
+    drain = (margin + source_band + band_space, finger_width - margin - cascode_band - band_space)
+    bands = {"S": (margin, margin + source_band), "D": drain, "C": (drain[1] + band_space, finger_width - margin)}
+    least = max(2 * max(kit.cut_rules[cut][2:]) + kit.cut_rules[cut][0] for cut in ("via1", "via2", "via3"))
+    if min(bands["S"][1] - bands["S"][0], drain[1] - drain[0]) < least:
+        raise ValueError(f"fingers of {finger_width} um leave no room for the source and drain bands")
+    for net, (low, high) in bands.items():
+        stack_pieces(canvas, rect(0, low, width, high), "met2", "met2" if net == "C" else "met4")
     metal_width = 0.26
     for net, x0, x1 in columns:
         middle = (x0 + x1) / 2
         canvas.cuts("licon", rect(middle - kit.licon / 2, kit.licon_in_diff_end, middle + kit.licon / 2, finger_width - kit.licon_in_diff_end))
         canvas.box("li", rect(middle - kit.licon / 2, -0.02, middle + kit.licon / 2, finger_width + 0.02))
-        canvas.cuts("mcon", rect(middle - kit.licon / 2, 0.06, middle + kit.licon / 2, finger_width - 0.06))
-        canvas.box("met1", rect(middle - metal_width / 2, 0, middle + metal_width / 2, finger_width))
+        canvas.cuts("mcon", rect(middle - kit.licon / 2, margin + 0.06, middle + kit.licon / 2, finger_width - margin - 0.06))
+        canvas.box("met1", rect(middle - metal_width / 2, margin, middle + metal_width / 2, finger_width - margin))
         low, high = bands[net]
         canvas.cuts("via1", rect(middle - via_size / 2, low + via_inset, middle + via_size / 2, high - via_inset))
 
     # gate rows, mirrored above and below
     first = [(x0, x1) for gate, x0, x1 in gates if gate == "G1"]
     second = [(x0, x1) for gate, x0, x1 in gates if gate == "G2"]
-    pairs = [(second[index][0], second[index + 1][1]) for index in range(0, len(second) - 1, 2)]
-    if len(second) % 2:
-        pairs.append(second[-1])
-    near, far = gate_distances(kit)
-    riser = 0.5
-    left = (-0.4 - riser, -0.4)
-    right = (width + 0.4, width + 0.4 + riser)
-    rows = {}
+    pieces = gate_pieces(kit, gates, "G1")
+    near, far = gate_distances(kit, depth=2)
+    left = (-0.4 - 1.0, -0.4)
+    right = (width + 0.4, width + 1.0)
+    riser = (right[1] + 0.3, right[1] + 0.8)
+    straps, rows = {}, {}
     for edge, direction in ((finger_width, 1), (0.0, -1)):
-        near_metal, near_npc, near_reach = _gate_row(canvas, second, pairs, edge, direction, near)
-        far_metal, far_npc, far_reach = _gate_row(canvas, first, [(first[0][0], first[-1][1])], edge, direction, far)
-        canvas.box("met1", rect(near_reach[0], near_metal[0], right[1], near_metal[1]))
-        canvas.box("met1", rect(left[0], far_metal[0], far_reach[1], far_metal[1]))
+        near_metal, near_npc, near_reach = _gate_row(canvas, first, pieces, edge, direction, near, depth=2, start=kit.poly_to_diff)
+        # met1 reaches the diffusion only over the pieces; the strap itself runs further out
+        outer = max(abs(y - edge) for y in near_metal)
+        spine = (outer - 0.2, outer - 0.2 + strap)
+        far = max(far, canvas.snap_up(spine[1] + kit.metal_space["met1"] + 0.03))
+        far_metal, far_npc, far_reach = _gate_row(canvas, second, [(second[0][0], second[-1][1])], edge, direction, far)
+        for x0, x1 in pieces:
+            canvas.box("met1", rect(x0, near_metal[0], x1, near_metal[1]))
+        straps[direction] = canvas.box("met1", rect(left[0], edge + direction * spine[0], right[1], edge + direction * spine[1]))
+        canvas.box("met1", rect(far_reach[0], far_metal[0], riser[1], far_metal[1]))
         reach = (min(near_reach[0], far_reach[0]) - 0.1, max(near_reach[1], far_reach[1]) + 0.1)
         canvas.box("npc", rect(reach[0], min(near_npc + far_npc), reach[1], max(near_npc + far_npc)))
-        rows[direction] = (near_metal, far_metal)
-    reach = 0.8
-    gate1 = canvas.box("met1", rect(left[0], rows[-1][1][0] - reach, left[1], rows[1][1][1] + reach))
-    gate2 = canvas.box("met1", rect(right[0], rows[-1][0][0] - reach, right[1], rows[1][0][1] + reach))
-    canvas.pins["gate1"] = Pin("met1", gate1)
+        rows[direction] = far_metal
+
+    # G1 risers at both ends, G2 riser on the right
+    upper, lower = straps[1], straps[-1]
+    for x0, x1 in (left, right):
+        stack_pieces(canvas, rect(x0, lower.bottom, x1, upper.top), "met1", "met2")
+    gate2 = canvas.box("met1", rect(riser[0], rows[-1][0], riser[1], rows[1][1]))
+    canvas.pins["gate1"] = Pin("met1", rect(left[1] + 0.3, upper.bottom, right[0] - 0.3, upper.top))
     canvas.pins["gate2"] = Pin("met1", gate2)
     for net, pin in (("S", "source"), ("C", "cascode"), ("D", "drain")):
-        canvas.pins[pin] = Pin("met2", rect(0, bands[net][0], width, bands[net][1]))
+        canvas.pins[pin] = Pin("met2" if net == "C" else "met4", rect(0, bands[net][0], width, bands[net][1]))
     return canvas
 
 
