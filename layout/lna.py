@@ -360,7 +360,13 @@ def build(kit_name, sizes_path):
     head = rl["top"].box
     top.box("met4", rect(drain.right, drain.bottom, head.right, drain.top))
     top.stack(head, "met1", "met4")
-    router.obstacle(head, "RFOUT")
+
+    # past the risers the drain widens, on met3 as well
+    past = rect(gate2.right + 0.3, head.bottom - 1.0, head.right, head.top + 1.0)
+    top.box("met4", rect(gate2.right, past.bottom, past.right, past.top))
+    top.box("met3", past)
+    vias(top, "via3", rect(past.left, past.bottom, head.left - 0.3, past.top))
+    router.obstacle(past, "RFOUT")
     rfout = head
 
     # RP, Cc, RG and the decoupling capacitors

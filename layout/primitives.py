@@ -359,7 +359,7 @@ def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacte
     via_size, _, _, via_inset = kit.cut_rules["via1"]
     cascode_band, band_space = 0.5, 0.4
     shared = finger_width - 2 * margin - cascode_band - 2 * band_space
-    source_band = canvas.snap_down(0.4 * shared)
+    source_band = canvas.snap_down(shared / 2)
     drain = (margin + source_band + band_space, finger_width - margin - cascode_band - band_space)
     bands = {"S": (margin, margin + source_band), "D": drain, "C": (drain[1] + band_space, finger_width - margin)}
     least = max(2 * max(kit.cut_rules[cut][2:]) + kit.cut_rules[cut][0] for cut in ("via1", "via2", "via3"))
