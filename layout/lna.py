@@ -336,7 +336,7 @@ def build(kit_name, sizes_path):
     below = rect(ls_neck.left, ls_bus[0], source.right, min(capm.bottom - wide, source.top))
     top.box("met4", below)
     top.box("met4", rect(source.left, ls_bus[0], source.right, source.top))
-    top.box("met5", rect(ls_neck.left, ls_neck.bottom, source.right, below.top))
+    top.box("met5", rect(ls_neck.left, ls_bus[0], source.right, below.top))
     vias(top, "via3", rect(ls_neck.right + 0.2, ls_bus[0], plate.right, ls_bus[1]))
     vias(top, "via4", rect(ls_neck.right + 0.5, ls_bus[0], source.right, below.top))
 

@@ -322,14 +322,15 @@ def gate_pieces(kit, gates, part):
     return pieces
 
 
-def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacted=0.30, margin=0.3, strap=0.6):
+def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacted=0.30, margin=0.3, strap=0.6, apart=0.7):
     """M1 (input) and M2 (cascode) in one diffusion, S G1 C G2 D G2 C G1 S along x.
 
     Every region is contacted, so that met2 bands over the fingers can strap S (bottom), D (middle) and C (top);
     S and D are stacked to met4 along their bands. The bands and the column metal stay margin inside the ends of
     the fingers. Above and below, a near row joins the G1 fingers in pieces two contacts deep, under a met1 strap
-    of width strap, and a far row is one poly bar over all G2. Risers at both ends join the two G1 straps, and one
-    on the right the G2 rows."""
+    of width strap, and a far row, apart from that strap, is one poly bar over all G2. Risers at both ends join
+    the two G1 straps, and one on the right the G2 rows. The gate is the node that suffers most from coupling, so
+    the bands, the column metal and the G2 row all keep their distance from the G1 straps."""
     canvas = Canvas(layout, kit, name)
     check_fingers(kit, name, contacted, min(length1, length2))
     sequence = [("S", None)]
@@ -354,8 +355,7 @@ def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacte
         canvas.box("poly", rect(x0, -kit.poly_endcap, x1, finger_width + kit.poly_endcap))
 
     # columns and the met2 bands
-    # the drain band keeps to the middle and all keep clear of the G1 straps, since the gate is the node that
-    # suffers most from coupling
+    # the drain band keeps to the middle, away from the G1 straps
     via_size, _, _, via_inset = kit.cut_rules["via1"]
     cascode_band, band_space = 0.5, 0.4
     shared = finger_width - 2 * margin - cascode_band - 2 * band_space
@@ -391,7 +391,7 @@ def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacte
         # met1 reaches the diffusion only over the pieces; the strap itself runs further out
         outer = max(abs(y - edge) for y in near_metal)
         spine = (outer - 0.2, outer - 0.2 + strap)
-        far = max(far, canvas.snap_up(spine[1] + kit.metal_space["met1"] + 0.03))
+        far = max(far, canvas.snap_up(spine[1] + apart + 0.03))
         far_metal, far_npc, far_reach = _gate_row(canvas, second, [(second[0][0], second[-1][1])], edge, direction, far)
         for x0, x1 in pieces:
             canvas.box("met1", rect(x0, near_metal[0], x1, near_metal[1]))
