@@ -395,7 +395,8 @@ def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacte
         far_metal, far_npc, far_reach = _gate_row(canvas, second, [(second[0][0], second[-1][1])], edge, direction, far)
         for x0, x1 in pieces:
             canvas.box("met1", rect(x0, near_metal[0], x1, near_metal[1]))
-        straps[direction] = canvas.box("met1", rect(left[0], edge + direction * spine[0], right[1], edge + direction * spine[1]))
+        low, high = edge + direction * spine[0], edge + direction * spine[1]
+        straps[direction] = canvas.box("met1", rect(left[0], low, right[1], high))
         canvas.box("met1", rect(far_reach[0], far_metal[0], riser[1], far_metal[1]))
         reach = (min(near_reach[0], far_reach[0]) - 0.1, max(near_reach[1], far_reach[1]) + 0.1)
         canvas.box("npc", rect(reach[0], min(near_npc + far_npc), reach[1], max(near_npc + far_npc)))

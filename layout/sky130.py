@@ -44,10 +44,8 @@ cut_rules = {
     "via4": (0.80, 0.80, 0.19, 0.31),
 }
 
-# least metal space, beside metal over 3 um wide too, and met5 width
-metal_space = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
-wide_metal_space = {"met1": 0.28, "met2": 0.28, "met3": 0.4, "met4": 0.4, "met5": 1.6}
-met5_width = 1.6
+# least space beside metal over 3 um wide
+wide_metal_space = {"met1": 0.28, "met2": 0.28, "met3": 0.4, "met4": 0.4}
 
 # front end
 transistor_width = 0.42
