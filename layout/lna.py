@@ -25,6 +25,9 @@ RISER_ROOM = 1.5
 COLUMN = 4.0
 PORT = 4.0
 PLATE_GAP = 1.0
+STRIPE = 1.5
+STRIPE_PITCH = 6.0
+LANDING = 3.0
 
 
 def square(x, y, side=STUB):
@@ -171,7 +174,7 @@ def vss_tab(canvas, router, bar, ring):
     bottom = ring["ring"].box.bottom
     canvas.stack(rect(bar.left, bottom, bar.right, bar.top), "met1", "met3")
     reach = canvas.box("met3", rect(bar.left, bottom - REACH, bar.right, bar.top))
-    router.obstacle(reach, "VSS", kit.wide_metal_space)
+    router.obstacle(reach, "VSS", kit.wide_metal_space["met3"])
 
 
 def vdd_tab(canvas, router, bar, well, ring_bottom):
@@ -179,7 +182,7 @@ def vdd_tab(canvas, router, bar, well, ring_bottom):
     kit = canvas.kit
     bar = widened(bar, well, kit.metal_space)
     tab = canvas.stack(rect(bar.left, well["ring"].box.bottom, bar.right, bar.top), "met1", "met4")
-    router.obstacle(tab, "VDD", kit.wide_metal_space)
+    router.obstacle(tab, "VDD", kit.wide_metal_space["met3"])
     power = rect(bar.left, ring_bottom, bar.right, bar.top)
     canvas.box("met4", power)
     canvas.box("met5", power)
@@ -191,7 +194,7 @@ def drop(canvas, router, head, ring_bottom):
     canvas.stack(head, "met1", "met3")
     x = head.center().x
     column = canvas.box("met3", rect(x - DROP / 2, ring_bottom - REACH, x + DROP / 2, head.top))
-    router.obstacle(column, "VSS", canvas.kit.wide_metal_space)
+    router.obstacle(column, "VSS", canvas.kit.wide_metal_space["met3"])
 
 
 def bias_cell(canvas, router, kit, sizes, above_last, keep=()):
@@ -385,20 +388,23 @@ def build(kit_name, sizes_path):
     router.obstacle(plate, "LS", kit.capm_to_met3)
 
     # LS to the source band
-    x = gate1.center().x
-    top.box("met2", rect(gate1.left, source.bottom, source.left, source.top))
-    y = source.center().y
-    top.stack(square(x, y), "met2", "met3")
-    top.box("met3", rect(x - STUB / 2, ls_bus[0], x + STUB / 2, y + STUB / 2))
-    top.box("met3", rect(ls_neck.left, ls_bus[0], x + STUB / 2, ls_bus[1]))
-    router.obstacle(rect(ls_neck.left, ls_bus[0], x + STUB / 2, y + STUB / 2), "LS")
+    # met4 and met5 planes run from the pad under the pair and up over the source band, so that no via stack or
+    # narrow wire sits in the source current
+    top.box("met3", rect(ls_neck.left, ls_bus[0], plate.right, ls_bus[1]))
+    router.obstacle(rect(ls_neck.left, ls_bus[0], plate.right, ls_bus[1]), "LS")
+    wide = kit.wide_metal_space["met4"]
+    below = rect(ls_neck.left, ls_bus[0], source.right, min(capm.bottom - wide, source.top))
+    top.box("met4", below)
+    top.box("met4", rect(source.left, ls_bus[0], source.right, source.top))
+    ls_plane = top.box("met5", rect(ls_neck.left, ls_bus[0], source.right, below.top))
+    vias(top, "via3", rect(ls_neck.right + 0.2, ls_bus[0], plate.right, ls_bus[1]))
+    vias(top, "via4", rect(ls_neck.right + 0.5, ls_bus[0], source.right, below.top))
 
     # gate bus
-    y = gate1.top - STUB / 2
-    top.stack(square(x, y), "met1", "met4")
-    router.obstacle(square(x, y), "gate")
-    top.box("met4", rect(x - STUB / 2, y - STUB / 2, x + STUB / 2, gate_bus[1]))
-    top.box("met4", rect(capm.left, gate_bus[0], x + STUB / 2, gate_bus[1]))
+    landing = top.stack(rect(gate1.left, gate1.bottom, gate1.left + LANDING, gate1.top), "met1", "met4")
+    top.box("met4", rect(landing.left, landing.bottom, landing.left + STRIPE, gate_bus[1]))
+    top.box("met4", rect(capm.left, gate_bus[0], landing.left + STRIPE, gate_bus[1]))
+    router.obstacle(landing, "gate")
 
     # pair ring to the VSS spine
     ring = pair["ring_left"].box
@@ -407,13 +413,21 @@ def build(kit_name, sizes_path):
     vias(top, "via1", rect(vss_spine[0], y - 0.4, vss_spine[1], y + 0.4))
 
     # RL on the drain band
+    # the drain crosses the G1 riser on met4 alone, the metal farthest from it
     rl_canvas = draw.poly_resistor(layout, kit, "rl", sizes["rl_w"], sizes["rl_l"])
     head = rl_canvas.pins["top"].box
     rl = top.place(rl_canvas, pair["ring"].box.right + CLEAR - rl_canvas.bounds().left, drain.center().y - head.center().y)
     head = rl["top"].box
-    top.box("met2", rect(drain.right, drain.bottom, head.right, drain.top))
-    vias(top, "via1", rect(head.left, max(drain.bottom, head.bottom), head.right, min(drain.top, head.top)))
-    rfout = rect(head.left, drain.bottom, head.right, drain.top)
+    top.box("met4", rect(drain.right, drain.bottom, head.right, drain.top))
+    top.stack(head, "met1", "met4")
+
+    # past the risers the drain widens, on met3 as well
+    past = rect(gate2.right + 0.3, head.bottom - 1.0, head.right, head.top + 1.0)
+    top.box("met4", rect(gate2.right, past.bottom, past.right, past.top))
+    top.box("met3", past)
+    vias(top, "via3", rect(past.left, past.bottom, head.left - 0.3, past.top))
+    router.obstacle(past, "RFOUT")
+    rfout = head
 
     # RP, Cc and RG
     rp_canvas = draw.poly_resistor(layout, kit, "rp", sizes["rp_w"], sizes["rp_l"])
@@ -436,8 +450,15 @@ def build(kit_name, sizes_path):
     router.obstacle(plate, "RFIN", kit.capm_to_met3)
     top.box("met3", rect(rfin_neck.left, rfin_bus[0], plate.left, rfin_bus[1]))
     router.obstacle(rect(rfin_neck.left, rfin_bus[0], plate.left, rp["bottom"].box.top), "RFIN")
-    x = pair["gate1"].box.center().x
-    top.box("met4", rect(x - 0.5, gate_bus[0], x + 0.5, capm.bottom + 0.5))
+
+    # stripes from Cc's top plate down to the upper G1 strap
+    low = max(landing.right + 1.0, capm.left) + LANDING / 2
+    high = min(gate1.right, capm.right) - LANDING / 2
+    count = max(1, round((high - low) / STRIPE_PITCH) + 1)
+    for index in range(count):
+        x = top.snap(low + index * (high - low) / max(1, count - 1))
+        top.stack(rect(x - LANDING / 2, gate1.bottom, x + LANDING / 2, gate1.top), "met1", "met4")
+        top.box("met4", rect(x - STRIPE / 2, gate1.bottom, x + STRIPE / 2, capm.bottom + 0.5))
 
     rg_canvas = draw.poly_resistor(layout, kit, "rg", sizes["rg_w"], sizes["rg_l"])
     rg = top.place_box(rg_canvas, plate.right + 2.0, capm.bottom)
@@ -480,21 +501,22 @@ def build(kit_name, sizes_path):
 
     # VSS plate under the bias cell, with a column up the right past the tracks into CDV
     lowest = min(placed[name]["strip"].box.bottom for name in ("xdsn", "xdsp"))
-    under_diodes = min(ring.bottom, lowest - kit.wide_metal_space)
+    under_diodes = min(ring.bottom, lowest - kit.wide_metal_space["met3"])
     column = rect(ring.right + 1.0, 0, ring.right + 1.0 + COLUMN, plate.bottom + COLUMN)
     top.box("met3", rect(vss_spine[0], 0, ring.left, under_diodes))
     top.box("met3", rect(ring.left, 0, column.right, ring.bottom))
     top.box("met3", column)
     top.box("met3", rect(min(plate.right - COLUMN, column.left), plate.bottom, column.right, column.top))
     vias(top, "via2", rect(vss_spine[0], 0, vss_spine[1], under_diodes))
-    router.obstacle(column, "VSS", kit.wide_metal_space)
+    router.obstacle(column, "VSS", kit.wide_metal_space["met3"])
     x = top.snap(column.center().x)
     top.stack(square(x, router.tracks["above_VSS"]["y"]), "met3", "met4")
     router.extend("above_VSS", x)
 
-    # VDD plate in met5 over the bias cell, RL and CDV
-    top.box("met5", rect(vdd_spine[0], 0, column.right, tracks_top))
-    top.box("met5", rect(rl["bounds"].box.left - 0.5, ring.bottom, cdv["top"].box.right, cdv["top"].box.top))
+    # VDD plate in met5 over the bias cell, RL and CDV, clear of the LS plane
+    top.box("met5", rect(vdd_spine[0], 0, column.right, min(tracks_top, ls_plane.bottom - kit.met5_space)))
+    top.box("met5", rect(max(rl["bounds"].box.left - 0.5, ls_plane.right + kit.met5_space), ring.bottom,
+                         cdv["top"].box.right, cdv["top"].box.top))
     vias(top, "via4", cdv["top"].box)
 
     # RL's VDD end and the VDD spine up to the plate
@@ -508,7 +530,7 @@ def build(kit_name, sizes_path):
 
     # pair ring and G2 riser
     router.to_track("VSS", pair["ring_bottom"], "above_VSS")
-    riser = Pin("met1", rect(gate2.left, drain.top + 0.4, gate2.right, gate2.top))
+    riser = Pin("met1", rect(gate2.left, gate2.bottom, gate2.right, drain.bottom - 0.4))
     router.to_track("vcas", riser, "above_vcas")
 
     # vbn up between RL and CDV into CDN, vcas up beside the VSS column into CDC

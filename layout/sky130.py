@@ -45,14 +45,18 @@ cut_rules = {
     "via4": (0.80, 0.80, 0.19, 0.31),
 }
 
-# met1 and met2 space, and met3 and met4 space beside metal over 3 um wide
+# met1 and met2 space
 metal_space = 0.14
-wide_metal_space = 0.4
+
+# least space beside metal over 3 um wide
+wide_metal_space = {"met1": 0.28, "met2": 0.28, "met3": 0.4, "met4": 0.4}
+met5_space = 1.6
 
 # front end
 transistor_width = 0.42
 poly_width = 0.15
 poly_space = 0.21
+poly_to_diff = 0.075
 poly_endcap = 0.13
 diff_past_gate = 0.25
 implant_enclosure = 0.125
