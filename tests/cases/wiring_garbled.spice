@@ -1,0 +1,5 @@
+* a resistor value that is not a number
+.subckt ladder A B
+R1 A__1 A__2 2
+R2 A__2 A__3 three
+.ends
