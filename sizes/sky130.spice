@@ -1,4 +1,4 @@
-* first cut, sized from benches/sky130/op_sweep.sp and a calculation with the exact input network, Lg and Cex retuned on the extracted cell (docs/sizing-sky130.md)
+* first cut with a repaired bias cell, sized from benches/sky130/op_sweep.sp, a calculation with the exact input network and docs/calc/bias_gm_spread.py, Lg and Cex retuned on the extracted cell (docs/sizing-sky130.md)
 .param m1_nf=40 m1_wf=5 m1_l=0.15
 .param m2_nf=40 m2_wf=5 m2_l=0.15
 .param cex_w=3 cex_l=3 cc_w=32 cc_l=32 rp_w=0.35 rp_l=40

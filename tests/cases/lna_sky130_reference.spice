@@ -1,5 +1,5 @@
 * hand-written reference of the first cut of lna_sky130, which the schematic must match in devices, models, nets and sizes
-* reference netlist of lna_sky130 (topology), sizes from sizes/sky130.spice; revised: ac-coupled gate (xcc, xrp), pmos-referenced bias cell, replica, cascode bias
+* reference netlist of lna_sky130 (topology), sizes from sizes/sky130.spice; revised: ac-coupled gate (xcc, xrp), nmos-referenced bias cell with an lvt mirror, replica, cascode bias, VDD decoupling
 .subckt lna_sky130 RFIN LS RFOUT VDD VSS
 * rf pair: M1 input, M2 cascode, stacked in one diffusion (node cas contacted and strapped)
 xm1 cas gate LS VSS sky130_fd_pr__nfet_01v8 l={m1_l} w={m1_wf*m1_nf} nf={m1_nf}
@@ -15,19 +15,19 @@ xdn VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area={esd_area} perim={esd_perim}
 xdp RFIN VDD sky130_fd_pr__diode_pd2nw_05v5 area={esd_area} perim={esd_perim}
 xdsn VSS LS sky130_fd_pr__diode_pw2nd_05v5 area={esd_area} perim={esd_perim}
 xdsp LS VDD sky130_fd_pr__diode_pd2nw_05v5 area={esd_area} perim={esd_perim}
-* constant-gm bias cell, referenced to a pmos pair because the pfet needs 1.27 V of vsg at -40 C
-xmp1 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 l={mp_l} w={mp_w} nf=1
-xmp2 ncore vbp np VDD sky130_fd_pr__pfet_01v8 l={mp_l} w={mp_w*mp2_nf} nf={mp2_nf}
-xrb VDD np VSS sky130_fd_pr__res_high_po w={rb_w} l={rb_l}
-xmn1 ncore ncore VSS VSS sky130_fd_pr__nfet_01v8 l={mn_l} w={mn_w} nf=1
-xmn2 vbp ncore VSS VSS sky130_fd_pr__nfet_01v8 l={mn_l} w={mn_w} nf=1
-xmp3 vcas vbp VDD VDD sky130_fd_pr__pfet_01v8 l={mp_l} w={mp_w} nf=1
-xmp4 vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 l={mp_l} w={mp_w} nf=1
+* constant-gm bias cell, referenced to M1's type with long L; the lvt mirror leaves headroom at 1.62 V
+xmp1 ncore vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt l={mp_l} w={mp_w} nf=1
+xmp2 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt l={mp_l} w={mp_w} nf=1
+xmn1 ncore ncore VSS VSS sky130_fd_pr__nfet_01v8 l={mn_l} w={mn_w*mn1_nf} nf={mn1_nf}
+xmn2 vbp ncore nr VSS sky130_fd_pr__nfet_01v8 l={mn_l} w={mn_w*mn2_nf} nf={mn2_nf}
+xrb VSS nr VSS sky130_fd_pr__res_high_po w={rb_w} l={rb_l}
+xmp3 vcas vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt l={mp_l} w={mp_w} nf=1
+xmp4 vbn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt l={mp_l} w={mp_w} nf=1
 * replica of one M1 finger sets the gate bias of M1
 xmr vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 l={m1_l} w={m1_wf} nf=1
 * cascode gate bias: a diode-connected nfet over a poly resistor
 xmc vcas vcas nc VSS sky130_fd_pr__nfet_01v8 l={mc_l} w={mc_w} nf=1
-xrc nc VSS VSS sky130_fd_pr__res_high_po w={rc_w} l={rc_l}
+xrc VSS nc VSS sky130_fd_pr__res_high_po w={rc_w} l={rc_l}
 * start-up: ms3 pulls st high while vcas is low, and ms1 then pulls vbp down
 xms1 vbp st VSS VSS sky130_fd_pr__nfet_01v8 l={ms_l} w={ms_w} nf=1
 xms2 st vcas VSS VSS sky130_fd_pr__nfet_01v8 l={ms_l} w={ms_w} nf=1
@@ -35,4 +35,5 @@ xms3 st VSS VDD VDD sky130_fd_pr__pfet_01v8 l={msp_l} w={msp_w} nf=1
 * decoupling
 xcdn vbn VSS sky130_fd_pr__cap_mim_m3_1 w={cdec_w} l={cdec_l}
 xcdc vcas VSS sky130_fd_pr__cap_mim_m3_1 w={cdec_w} l={cdec_l}
+xcdv VDD VSS sky130_fd_pr__cap_mim_m3_1 w={cdv_w} l={cdv_l}
 .ends

@@ -2,7 +2,7 @@
 
 kouzin sizes, draws and signs off one narrow-band LNA topology on two open PDKs: an inductively degenerated cascode common-source stage whose input is matched to 50 ohm through its own ESD diodes and pad. The builds are lna_sky130 (SKY130, 2.4 GHz, 1.8 V) and lna_sg13g2 (IHP SG13G2, 5.25 GHz, 1.2 V). The product is the Python package kouzin together with the blocks it sizes, each with its sizes file, schematic, layout, benches and sign-off configuration.
 
-The first cut of lna_sky130 stands, and the design equations, the device characterisation of both kits and the zin comparison are code. The sizing from them, the SG13G2 build and most benches are not built yet; `signoff/pending` lists every open item, and CI prints it.
+The first cut of lna_sky130 stands with its bias cell and wiring repaired, and the design equations, the device characterisation of both kits and the zin comparison are code. The sizing from them, the SG13G2 build and most benches are not built yet; `signoff/pending` lists every open item, and CI prints it.
 
 ## Commands
 
@@ -21,6 +21,7 @@ The package's own commands run in the venv (`.venv/bin/kouzin`, or `python -m ko
 | `kouzin match KIT --cp F --ls H --gm S` | Re(Zin) against Cex from Eq. 10 of the 5 GHz paper and from the exact network, both peaks, and the Cex and Lg of a 50 ohm match |
 | `kouzin ceiling KIT --current A` | the highest S21 that meets S11 at most -10 dB, against Cp |
 | `python -m kouzin.zin KIT FOLDER` | the zin bench against the exact network |
+| `python -m kouzin.wiring NETLIST` | the resistance of the current paths of lna_sky130 in an extraction with wiring resistance |
 
 KIT is `sky130` or `sg13g2`. `docs/equations.md` gives the figures of both kits.
 

@@ -1,10 +1,10 @@
-# First-cut sizing of lna_sky130
+# Sizing of lna_sky130
 
-The first cut was sized before the design equations existed as code. Each number in `sizes/sky130.spice` is listed below with the run, the calculation or the rule that set it. Runs are on the kit's combined models at tt and 27 C unless a row says otherwise. The sizing procedure will replace this record.
+The first cut was sized before the design equations existed as code, and its bias cell and wiring were then repaired. Each number in `sizes/sky130.spice` is listed below with the run, the calculation or the rule that set it. Runs are on the kit's combined models at tt and 27 C unless a row says otherwise. The sizing procedure will replace this record.
 
 ## Circuit
 
-M1 (input) and M2 (cascode) are 40 fingers of 5 um by 0.15 um each, stacked in one diffusion. The gate of M1 is coupled from RFIN through a 2 pF MiM (CC) and biased from a replica of one M1 finger (MR) through RG. RFIN itself is held at VSS by RP. The ESD network is a diode to VSS and a diode to VDD at RFIN, and the same pair at LS. Cex sits between the gate and LS. RL is a poly resistor from VDD to RFOUT. The bias cell is a constant-gm beta multiplier with its resistor RB in the source of the wide pmos, a start-up path (MS1 to MS3), and MiM decoupling on the M1 bias node and on the cascode gate.
+M1 (input) and M2 (cascode) are 40 fingers of 5 um by 0.15 um each, stacked in one diffusion. The gate of M1 is coupled from RFIN through a 2 pF MiM (CC) and biased from a replica of one M1 finger (MR) through RG. RFIN itself is held at VSS by RP. The ESD network is a diode to VSS and a diode to VDD at RFIN, and the same pair at LS. Cex sits between the gate and LS. RL is a poly resistor from VDD to RFOUT. The bias cell is a constant-gm beta multiplier referenced to nfet_01v8, M1's own type, with its resistor RB in the source of the wide nmos MN2, a start-up path (MS1 to MS3), and MiM decoupling on the M1 bias node and on the cascode gate. CDV decouples VDD to VSS beside RL.
 
 | Port | Net in the schematic | DC level at tt |
 |---|---|---|
@@ -17,7 +17,7 @@ M1 (input) and M2 (cascode) are 40 fingers of 5 um by 0.15 um each, stacked in o
 Three choices differ from the plan's first sketch, each for a reason found in simulation:
 
 - The gate is AC-coupled. With diode_pd2nw_05v5 from the combined model library on a node whose DC path is a large resistor, ngspice's operating point is wrong by tens of millivolts, and the error changes when an unrelated parameter changes. With the diode at RFIN and RFIN biased through RG (10 kohm), the supply current at tt moved between 1.8 and 5.5 mA as Lg alone was swept. The library's model puts a series resistance of 6e-10 ohm (`rs_int`) in the diode, which the solver cannot resolve against the megohm-level node. The same diode on the low-impedance LS node is well behaved. With the coupling cap, M1's gate carries no such diode and the operating point is stable. The case is kept in `tests/cases/pd2nw_high_impedance_node.sp`.
-- The bias cell is referenced to a pmos pair. pfet_01v8 needs 1.27 V of VSG for 50 uA at -40 C (W = 16 um, L = 0.5 um), so an nmos-referenced cell, whose diode-connected pmos is stacked on the resistor and the nmos, ran out of headroom at 1.62 V and -40 C and settled at a few microamps.
+- The pmos mirror of the bias cell is pfet_01v8_lvt. pfet_01v8 needs 1.27 V of VSG for 50 uA at -40 C (W = 16 um, L = 0.5 um), so an nmos-referenced cell with it, whose diode-connected pmos is stacked on the resistor and the nmos, ran out of headroom at 1.62 V and -40 C and settled at a few microamps. The first cut was therefore referenced to a pmos pair, which did not hold M1's gm. The lvt mirror needs about 1 V at 50 to 110 uA, which leaves MN2 at least 0.4 V at 1.62 V.
 - The LS pad has its own diode pair. A positive current of 1 mA into LS with RFIN, VDD and VSS grounded drove LS to 165 V in the model without them (no path but the junction breakdown, across the gate oxide and Cex), and to 0.85 V with them. `tests/test_ls_esd_path.py` holds both cases.
 
 ## Numbers and their runs
@@ -25,7 +25,7 @@ Three choices differ from the plan's first sketch, each for a reason found in si
 | Size | Value | Source |
 |---|---|---|
 | M1 finger | 5 um by 0.15 um | `benches/sky130/op_sweep.sp`: at vgs 0.75 to 0.8 V one finger carries 37 to 74 uA with gm/id of 15.2 to 12.6 and fT of 25 to 40 GHz |
-| M1 and M2 fingers | 40 each | 2 to 3 mA puts each finger near 0.78 V of vgs; the op of `python -m kouzin.zin sky130` gives 2.22 mA and gm 30.6 mS for M1 |
+| M1 and M2 fingers | 40 each | 2 to 3 mA puts each finger near 0.78 V of vgs; the op of `python -m kouzin.zin sky130` gave 2.22 mA and gm 30.6 mS for M1 with the first cut's bias cell, and gives 2.49 mA and 33.2 mS with the repaired one |
 | ESD diodes | 42 um2, 59 um perimeter each | the floor of 35 um2 and 58 um, as a 1.5 um by 28 um strip |
 | Cp at RFIN, diodes only | 83 fF | ac run of the two diodes at RFIN's 0 V level: 58.8 fF (pw2nd at 0 V) and 23.8 fF (pd2nw at 1.8 V reverse); `kouzin characterise sky130` gives the same from its per-area and per-perimeter figures |
 | Ls | 1 nH, one 1 mm bondwire | the shortest wire that reaches from a die pad to the board |
@@ -33,9 +33,14 @@ Three choices differ from the plan's first sketch, each for a reason found in si
 | Lg | 9.2 nH, an 8.2 nH board part and the 1 nH input bondwire | the retune on the extracted cell; the schematic alone wants 12.5 nH |
 | CC | 32 um by 32 um (about 2 pF) | ten times Cgs + Cex, so its reactance is folded into Lg |
 | RL | res_high_po 5.73 um by 2.2 um (about 200 ohm) | headroom: 0.6 V of drop at 3 mA leaves M2 in saturation at 1.62 V |
-| RB | res_high_po 0.69 um by 2 um | set for about 2.5 mA at tt and 27 C and at most 5 mA at the hot fast corner, which drew 4.66 mA (`signoff run`, rf bench, idd_ma) |
+| RB | res_high_po 1.15 um by 2 um | set for at most about 4.5 mA at the hot fast corner on the schematic (`docs/calc/bias_gm_spread.py`: 4.52 mA at ff_hv and 125 C, 2.78 mA at tt and 27 C) |
+| MN1, MN2 | 2 and 8 fingers of 20 um by 1 um, nfet_01v8 | the ratio 4 of the beta multiplier; at 40 um by 1 um MN1 carries about 73 uA at tt, near M1's own current per square, so M1 and the reference sit at a similar inversion level (see the repair below) |
+| MP1 to MP4 | pfet_01v8_lvt 20 um by 2 um | a 1:1 mirror with headroom at 1.62 V |
+| CDV | MiM 30 um by 30 um | VDD decoupling beside RL, about 1.8 pF |
 | RG, RP | res_high_po 0.35 um by 20 um and by 40 um | large against the input network, small against leakage |
 | cascode gate | diode-connected nfet over res_high_po 0.69 um by 12 um | 1.22 to 1.69 V over the 18 corner and temperature points, which puts M1's drain at 0.37 to 0.81 V (op of the rf decks of the signoff run with Lg 9.2 nH) |
+
+The hand calculation, the sweep, the retune and the mismatch study below were made on the first cut, before the repair.
 
 ### Hand calculation with the exact input network
 
@@ -99,3 +104,49 @@ This table was made on the signoff run with Lg 9.2 nH and Cex 3 um, by `.venv/bi
 The replica is not the main source: the core of the beta multiplier sets most of the spread, and a larger replica costs bias current that the hot fast corner does not have (4.66 mA of 5 mA). The replica stays at one finger. The row s21_mc needs about 1.4 dB more gain at tt, which is the sizing's work, not the bias cell's.
 
 The figures after extraction and over the corners are those of the signoff run, not of these sweeps.
+
+## Repair of the bias cell and the wiring
+
+The first cut missed S11 and S21 at ss_lv and -40 C because its pmos-referenced bias cell did not hold M1's gm, and with wiring resistance extracted it lost about 3.5 dB more. Both were repaired without resizing M1, Lg, Cex or RL.
+
+### Bias cell
+
+The cell is now referenced to nfet_01v8 with L = 1 um, under the lvt mirror. Where the reference device sits at a much higher current per square than M1, the two drift apart over temperature, so MN1 is made wide (40 um by 1 um) and carries about M1's current per square. Most of the spread that remains is the sheet resistance of RB. The kit's passive corners put res_high_po at 370 and 277 ohm per square against 325, so a cell that held gm exactly to 1/RB would still move it 1.34 times from ss_lv with high passives to ff_hv with low ones.
+
+`.venv/bin/python docs/calc/bias_gm_spread.py` on the schematic at the 18 locked points, with the first cut's netlist and sizes (commit 12bcc53) given as arguments for the first row:
+
+| Cell | gm of M1 | Spread | Supply current |
+|---|---|---|---|
+| first cut, pmos reference | 23.12 to 38.85 mS | 1.680 times | 1.421 to 4.587 mA |
+| repaired, nmos reference | 27.95 to 41.20 mS | 1.474 times | 1.824 to 4.521 mA |
+
+At about the same worst current the least gm rose by 21%. `bash docs/calc/powerup_study.sh` on the repaired schematic at tt and 27 C gives 2.78 mA after each ramp with MS1 to MS3. Without them the cell stays off after the 10 ns ramp (55 nA), but starts by itself after the 10 us and 10 ms ramps.
+
+### Wiring
+
+M1's gate contacts moved to the near row, both gate straps are fed from CC and from both ends, the source and drain bands are stacked to met4 along their length, and LS reaches the sources through met4 and met5 planes. In the bias cell every VSS source and resistor end drops into a met3 plate under the cell, and VDD is a met5 plate over the cell, RL and CDV, each with via arrays. `python -m kouzin.wiring` on the extraction with wiring resistance (`bash docs/calc/rc_probe.sh`, and the same extraction of commit 12bcc53 for the first cut):
+
+| Path | First cut | Repaired |
+|---|---|---|
+| CC top plate to M1 gates | 29.41 ohm | 12.46 ohm |
+| LS pin to M1 sources | 6.41 ohm | 1.05 ohm |
+| RL to M2 drains | 2.57 ohm | 1.57 ohm |
+| VSS pin to MR source | 64.79 ohm | 19.05 ohm |
+| VSS pin to MN1 sources | 68.04 ohm | 2.62 ohm |
+| VDD pin to RL | 22.07 ohm | 0.56 ohm |
+
+Of the 12.46 ohm at the gate, about 10 ohm is the channel poly, which Magic lumps at mid-channel, and 0.66 ohm is wiring. The 19 ohm to MR is mostly Magic's model of MR's single column of source contacts, and at about 75 uA it moves MR's source by 1.4 mV.
+
+### Figures after the repair
+
+| Row | First cut, signoff run | Repaired, signoff run | First cut, wiring resistance | Repaired, wiring resistance |
+|---|---|---|---|---|
+| s11, worst | -9.72 dB | -11.13 dB | -9.55 dB | -11.84 dB |
+| s21, least | 8.50 dB | 9.63 dB | 4.95 dB | 8.85 dB |
+| s21, greatest | 11.39 dB | 11.52 dB | 7.27 dB | 10.71 dB |
+| nf, worst | 2.07 dB | 2.02 dB | 4.00 dB | 2.77 dB |
+| idd, greatest | 4.66 mA | 4.61 mA | | 4.52 mA |
+| s21_mc, least | 9.43 dB | 10.25 dB | 5.66 dB | 9.46 dB |
+| stability, least mu | 1.007 | 1.005 | | 1.165 |
+
+Blank cells were not read from that run. The signoff columns are `signoff run signoff/lna_sky130.toml` (capacitance only) on the first cut and on the commit that lands this repair. The wiring-resistance columns are `bash docs/calc/rc_probe.sh` on the same two layouts. The least S21 sits at ss_lv and -40 C in every column. S21 now moves 1.9 dB over the corners against 2.9 dB before, and wiring resistance now costs 0.8 dB of it instead of 3.5 dB.
