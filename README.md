@@ -48,4 +48,4 @@ signoff is the project's sign-off. It builds nothing: it runs the kit's DRC, LVS
 
 `.ci/run` checks for the machine's tools, then calls `make test`, which builds every netlist and layout from source, runs pytest, runs `signoff run` on each build and fails when either fails, and prints `signoff/pending`.
 
-On a clean clone with an empty HOME, `.ci/run` took 125 s of wall time when held to two cores with `taskset -c 0,1` on an 8-core machine (the run of the commit that adds the hidden diode capacitance to the zin benches). It ended with SIGNOFF OPEN and exit 0.
+On a clean clone with an empty HOME, `.ci/run` took 133 s of wall time when held to two cores with `taskset -c 0,1` on an 8-core machine (the run of the commit that records the repair of the bias cell and the wiring). It ended with SIGNOFF OPEN and exit 0.
