@@ -54,6 +54,10 @@ def resistance(netlist, sources, sinks):
         raise WiringError("a path needs at least one source and one sink node")
     if sources & sinks:
         raise WiringError(f"nodes on both ends of the path: {sorted(sources & sinks)}")
+    wired = {node for a, b, _ in netlist.resistors for node in (a, b)}
+    loose = sorted((sources | sinks) - wired)
+    if loose:
+        raise WiringError(f"nodes on no resistor: {loose}")
 
     # each end is one node
     merged = {node: "source" for node in sources} | {node: "sink" for node in sinks}
@@ -75,10 +79,6 @@ def resistance(netlist, sources, sinks):
             frontier.append(other)
     if "sink" not in reached:
         raise WiringError("the source and sink nodes are not joined by the wiring")
-    wired = {node for a, b, _ in netlist.resistors for node in (a, b)}
-    loose = sorted((sources | sinks) - wired)
-    if loose:
-        raise WiringError(f"nodes on no resistor: {loose}")
 
     # nodal solve with the sink grounded and 1 A into the source
     inner = sorted(reached - {"sink"})

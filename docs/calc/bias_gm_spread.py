@@ -10,6 +10,7 @@ root = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(root))
 
 from kouzin import spice  # noqa: E402
+from kouzin.characterise import deck_text, read, report  # noqa: E402
 from kouzin.kits import kit as find_kit  # noqa: E402
 
 M1 = "@m.xdut.xm1.msky130_fd_pr__nfet_01v8"
@@ -17,17 +18,13 @@ M1 = "@m.xdut.xm1.msky130_fd_pr__nfet_01v8"
 
 def point(kit, netlist, sizes, corner, temperature, folder):
     name, process, vdd, _, res, cap = corner
-    deck = "\n".join([
-        f"operating point of lna_sky130 at {name}, {temperature} C",
-        *kit.models(process, res, cap), f".temp {temperature}", sizes, netlist,
-        f"vsupply vdd 0 {vdd}", "xdut rfin ls rfout vdd 0 lna_sky130",
-        "vin rfin 0 0", "rls ls 0 0.3",
-        ".control", "op",
-        "let idd_ma = -i(vsupply) * 1000", 'echo "idd_ma = $&idd_ma"',
-        f"let gm_ms = {M1}[gm] * 1000", 'echo "gm_ms = $&gm_ms"',
-        ".endc", ".end", ""])
+    bench = [sizes, netlist, f"vsupply vdd 0 {vdd}", "xdut rfin ls rfout vdd 0 lna_sky130",
+             "vin rfin 0 0", "rls ls 0 0.3"]
+    control = ["op", *report("idd_ma", "-i(vsupply) * 1000"), *report("gm_ms", f"{M1}[gm] * 1000")]
+    deck = deck_text(f"operating point of lna_sky130 at {name}, {temperature} C", kit, process, temperature,
+                     bench, control, res, cap)
     output = spice.run(deck, folder / f"{name}_{temperature}", "sky130")
-    return name, temperature, spice.values(output, ["idd_ma", "gm_ms"])
+    return name, temperature, read(output, ["idd_ma", "gm_ms"])
 
 
 def main(argv):

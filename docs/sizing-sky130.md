@@ -17,7 +17,7 @@ M1 (input) and M2 (cascode) are 40 fingers of 5 um by 0.15 um each, stacked in o
 Three choices differ from the plan's first sketch, each for a reason found in simulation:
 
 - The gate is AC-coupled. With diode_pd2nw_05v5 from the combined model library on a node whose DC path is a large resistor, ngspice's operating point is wrong by tens of millivolts, and the error changes when an unrelated parameter changes. With the diode at RFIN and RFIN biased through RG (10 kohm), the supply current at tt moved between 1.8 and 5.5 mA as Lg alone was swept. The library's model puts a series resistance of 6e-10 ohm (`rs_int`) in the diode, which the solver cannot resolve against the megohm-level node. The same diode on the low-impedance LS node is well behaved. With the coupling cap, M1's gate carries no such diode and the operating point is stable. The case is kept in `tests/cases/pd2nw_high_impedance_node.sp`.
-- The pmos mirror of the bias cell is pfet_01v8_lvt. pfet_01v8 needs 1.27 V of VSG for 50 uA at -40 C (W = 16 um, L = 0.5 um), so an nmos-referenced cell with it, whose diode-connected pmos is stacked on the resistor and the nmos, ran out of headroom at 1.62 V and -40 C and settled at a few microamps. The first cut was therefore referenced to a pmos pair, which did not hold M1's gm. The lvt mirror needs about 1 V at 50 to 110 uA, which leaves MN2 at least 0.4 V at 1.62 V.
+- The pmos mirror of the bias cell is pfet_01v8_lvt. pfet_01v8 needs 1.27 V of VSG for 50 uA at -40 C (W = 16 um, L = 0.5 um), so an nmos-referenced cell with it, whose diode-connected pmos is stacked on the resistor and the nmos, ran out of headroom at 1.62 V and -40 C and settled at a few microamps. The first cut was therefore referenced to a pmos pair, which did not hold M1's gm. The lvt mirror's lower threshold leaves MN2 room at 1.62 V and -40 C.
 - The LS pad has its own diode pair. A positive current of 1 mA into LS with RFIN, VDD and VSS grounded drove LS to 165 V in the model without them (no path but the junction breakdown, across the gate oxide and Cex), and to 0.85 V with them. `tests/test_ls_esd_path.py` holds both cases.
 
 ## Numbers and their runs
@@ -34,7 +34,7 @@ Three choices differ from the plan's first sketch, each for a reason found in si
 | CC | 32 um by 32 um (about 2 pF) | ten times Cgs + Cex, so its reactance is folded into Lg |
 | RL | res_high_po 5.73 um by 2.2 um (about 200 ohm) | headroom: 0.6 V of drop at 3 mA leaves M2 in saturation at 1.62 V |
 | RB | res_high_po 1.15 um by 2 um | set for at most about 4.5 mA at the hot fast corner on the schematic (`docs/calc/bias_gm_spread.py`: 4.52 mA at ff_hv and 125 C, 2.78 mA at tt and 27 C) |
-| MN1, MN2 | 2 and 8 fingers of 20 um by 1 um, nfet_01v8 | the ratio 4 of the beta multiplier; at 40 um by 1 um MN1 carries about 73 uA at tt, near M1's own current per square, so M1 and the reference sit at a similar inversion level (see the repair below) |
+| MN1, MN2 | 2 and 8 fingers of 20 um by 1 um, nfet_01v8 | the ratio 4 of the beta multiplier; at 40 um by 1 um MN1 carries 73 uA at tt and 27 C (`kouzin characterise sky130`), 1.8 uA per square, near M1's own 1.9 uA per square at 2.49 mA, so M1 and the reference sit at a similar inversion level (see the repair below) |
 | MP1 to MP4 | pfet_01v8_lvt 20 um by 2 um | a 1:1 mirror with headroom at 1.62 V |
 | CDV | MiM 30 um by 30 um | VDD decoupling beside RL, about 1.8 pF |
 | RG, RP | res_high_po 0.35 um by 20 um and by 40 um | large against the input network, small against leakage |
