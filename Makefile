@@ -46,7 +46,7 @@ build/gds/lna_%.gds: $(VENV)/.installed sizes/%.spice $(wildcard layout/*.py) ko
 # the committed sizes are never regenerated here, only compared with a copy written afresh
 rebuilt: $(REBUILT)
 
-build/rebuilt/sizes/%.spice: $(VENV)/.installed sizes/%.fixed sizes/%.parasitics kouzin/size.py kouzin/network.py kouzin/characterise.py benches/%/board.spice | kits
+build/rebuilt/sizes/%.spice: $(VENV)/.installed sizes/%.fixed sizes/%.parasitics build/netlist/lna_%.spice kouzin/size.py kouzin/network.py kouzin/characterise.py kouzin/bias.py benches/%/board.spice | kits
 	$(VENV_PYTHON) -m kouzin.size $* --output $@ --folder build/kouzin/$*/size
 
 # the pending list goes first, so that the last line is signoff's verdict

@@ -91,7 +91,8 @@ def operating_points(kit_name, folder, vgs_values=None, vds=None, fingers=1,
                 control += report(f"gss_{index}", "real(-i(vs))")
                 control += report(f"css_{index}", f"imag(-i(vs)) / {omega!r}")
             else:
-                control += report(f"cg{terminal}_{index}", f"imag(i(vg)) / {omega!r}")
+                control += report(f"cgb_{index}", f"imag(i(vg)) / {omega!r}")
+                control += report(f"gmb_{index}", "real(-i(vd))")
             control.append(f"alter v{terminal} acmag=0")
 
     title = f"operating points of {kit.nmos}, {fingers} x {kit.finger_um:g} um by {kit.length_um:g} um"
@@ -107,7 +108,7 @@ def operating_points(kit_name, folder, vgs_values=None, vds=None, fingers=1,
 
 
 def read_operating_points(output, vgs_values, width_m):
-    names = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgb", "fth", "cdd", "gss", "css")
+    names = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgb", "fth", "cdd", "gss", "css", "gmb")
     columns = {name: [] for name in names}
     for index in range(len(vgs_values)):
         found = read(output, [f"{name}_{index}" for name in names])
@@ -115,12 +116,13 @@ def read_operating_points(output, vgs_values, width_m):
             columns[name].append(found[f"{name}_{index}"])
     capacitance_miss = check_capacitance_sum(columns["cgg"], columns["cgs"], columns["cgd"], columns["cgb"])
     per_width = {f"{name}_per_m": [value / width_m for value in columns[name]]
-                 for name in ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgb", "cdd", "gss", "css")}
+                 for name in ("id", "gm", "gds", "cgg", "cgs", "cgd", "cgb", "cdd", "gss", "css", "gmb")}
     return {
         "vgs_v": list(vgs_values),
         "id_a_per_m": per_width["id_per_m"],
         "gm_s_per_m": per_width["gm_per_m"],
         "gds_s_per_m": per_width["gds_per_m"],
+        "gmb_s_per_m": per_width["gmb_per_m"],
         "cgs_f_per_m": per_width["cgs_per_m"],
         "cgd_f_per_m": per_width["cgd_per_m"],
         "cgb_f_per_m": per_width["cgb_per_m"],

@@ -227,7 +227,10 @@ class Network:
     gate's capacitance to the body, which sits at ground. gate_resistance is the wiring
     in series between CC's gate-side plate (the pad where cc is infinite) and the gate node
     that carries Ct, Cgd, Cgb and gate_g; source_resistance is the wiring in series between
-    M1's source and the source node that carries Ls and cs. drain_y
+    M1's source and the source node that carries Ls and cs. gmb is M1's body transconductance,
+    the body at ground. supply_y is the admittance that the supply bondwires add at the pad,
+    read back from the extraction; its real part is negative where the die's ground, lifted by
+    the block's own return current, feeds the pad. drain_y
     is the admittance of M1's drain node to ground without M1 itself: the cascode's
     source admittance and the junctions on that node. None holds the drain at AC
     ground. Its real part is taken as the current that the cascode passes to RFOUT.
@@ -250,12 +253,14 @@ class Network:
     drain_y: complex | None = None
     gate_resistance: float = 0.0
     source_resistance: float = 0.0
+    gmb: float = 0.0
+    supply_y: complex = 0j
 
     def __post_init__(self):
         for name in ("frequency", "gm", "cgs", "cp"):
             object.__setattr__(self, name, _positive(name, getattr(self, name)))
         for name in ("gp", "cgd", "gds", "ls_loss", "cout", "cs", "gate_g", "cgb", "gate_resistance",
-                     "source_resistance"):
+                     "source_resistance", "gmb"):
             object.__setattr__(self, name, _nonnegative(name, getattr(self, name)))
         for name in ("rl", "lg_q", "cc"):
             object.__setattr__(self, name, _positive(name, getattr(self, name), infinite=True))
@@ -264,6 +269,10 @@ class Network:
             if not (math.isfinite(drain.real) and math.isfinite(drain.imag)) or drain.real <= 0 or drain.imag < 0:
                 raise ValueError(f"drain_y must have a positive real part and no inductive part, not {self.drain_y!r}")
             object.__setattr__(self, "drain_y", drain)
+        supply = complex(self.supply_y)
+        if not (math.isfinite(supply.real) and math.isfinite(supply.imag)):
+            raise ValueError(f"supply_y must be finite, not {self.supply_y!r}")
+        object.__setattr__(self, "supply_y", supply)
 
     @property
     def omega(self):
@@ -305,9 +314,9 @@ def _branch(network, ls, cex):
     w = network.omega
     ct = network.cgs + cex
     if network.source_resistance > 0:
-        source = 1 / (1 / (network.source_resistance + 1 / _source_node(network, ls)) + network.gds)
+        source = 1 / (1 / (network.source_resistance + 1 / _source_node(network, ls)) + network.gds + network.gmb)
     else:
-        source = 1 / (1 / (1j * w * ls + network.ls_loss * ls) + network.gds + 1j * w * network.cs)
+        source = 1 / (1 / (1j * w * ls + network.ls_loss * ls) + network.gds + network.gmb + 1j * w * network.cs)
     return 1 / (1j * w * ct) + (1 + network.gm / (1j * w * ct)) * source, ct
 
 
@@ -354,10 +363,10 @@ def _inner_device(network, ls, cex):
     matrix[..., 0, 1] = -yct
     matrix[..., 0, 2] = -ycgd
     matrix[..., 1, 0] = -yct - network.gm
-    matrix[..., 1, 1] = yct + ys + network.gds + network.gm
+    matrix[..., 1, 1] = yct + ys + network.gds + network.gm + network.gmb
     matrix[..., 1, 2] = -network.gds
     matrix[..., 2, 0] = -ycgd + network.gm
-    matrix[..., 2, 1] = -network.gds - network.gm
+    matrix[..., 2, 1] = -network.gds - network.gm - network.gmb
     matrix[..., 2, 2] = ycgd + network.gds + network.drain_y
     drive = np.zeros(shape + (3, 1), dtype=complex)
     drive[..., 0, 0] = 1
@@ -367,7 +376,7 @@ def _inner_device(network, ls, cex):
 
 
 def _pad_from_gate(network, gate):
-    return 1 / (1 / (gate + _coupling(network)) + network.gp + 1j * network.omega * network.cp)
+    return 1 / (1 / (gate + _coupling(network)) + network.gp + 1j * network.omega * network.cp + network.supply_y)
 
 
 def _pad(network, ls, cex):
@@ -395,7 +404,8 @@ def _stage(network, ls, cex, lg):
     # current drawn down from RFOUT: the channel current less what Cgd feeds into the
     # drain, or with a drain node, what the cascode passes on
     if network.drain_y is None:
-        drain_current = network.gm * (gate - source) - network.gds * source - 1j * w * network.cgd * gate
+        drain_current = (network.gm * (gate - source) - (network.gds + network.gmb) * source
+                         - 1j * w * network.cgd * gate)
     else:
         drain_current = -network.drain_y.real * drain
     load = 1 / (1 / network.rl + 1 / PORT_OHM + 1j * w * network.cout)
@@ -581,6 +591,14 @@ def spice_deck(network, ls, cex, lg):
     lines.append(f"cp g 0 {_value(network.cp)}")
     if network.gp > 0:
         lines.append(f"rgp g 0 {_value(1 / network.gp)}")
+
+    # the supply's admittance at the pad, at the one frequency of the deck
+    if network.supply_y.real != 0:
+        lines.append(f"gsupply g 0 g 0 {_value(network.supply_y.real)}")
+    if network.supply_y.imag > 0:
+        lines.append(f"csupply g 0 {_value(network.supply_y.imag / w)}")
+    elif network.supply_y.imag < 0:
+        lines.append(f"lsupply g 0 {_value(-1 / (w * network.supply_y.imag))}")
     gate = "g"
     if not math.isinf(network.cc):
         gate = "gate"
@@ -608,6 +626,8 @@ def spice_deck(network, ls, cex, lg):
     if network.gds > 0:
         lines.append(f"ggds {drain} {source} 0 {source} {_value(network.gds)}" if drain == "out"
                      else f"rgds d {source} {_value(1 / network.gds)}")
+    if network.gmb > 0:
+        lines.append(f"gmb {drain} {source} 0 {source} {_value(network.gmb)}")
 
     # cgd to ground through an ammeter, its current handed on to the output
     if network.cgd > 0 and drain == "out":

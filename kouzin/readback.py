@@ -397,6 +397,32 @@ def operating_point(kit, extraction, pair, folder):
             "m2_width_um": sum(finger.width_um for finger in pair["m2"])}
 
 
+def pad_admittance(kit, extraction, folder):
+    """Admittance at RFIN of the extraction at tt and 27 C at the kit's frequency, with the supply ideal and
+    through the board's supply bondwires, LS on its bondwire and RFOUT on 50 ohm behind the DC block."""
+    places = {"RFIN": "rfin", "LS": "ls", "RFOUT": "rfout", "VDD": "vdd_die", "VSS": "vss_die"}
+    unknown = [port for port in extraction.ports if port not in places]
+    if unknown:
+        raise ReadbackError(f"the subcircuit {extraction.name} has a port that the bench does not know: {unknown[0]}")
+    found = {}
+    for case, supply in (("ideal", ["vdd_short vdd_die vdd dc 0", "vss_short vss_die 0 dc 0"]),
+                         ("supplied", ["xsupply vdd_die vss_die vdd board_supply"])):
+        bench = [f".include {root / 'sizes' / f'{kit.name}.spice'}",
+                 f".include {root / 'benches' / kit.name / 'board.spice'}",
+                 f".include {extraction.path.resolve()}",
+                 "iin 0 rfin dc 0 ac 1", "xls ls 0 board_ls", "xblock_out rfout out board_dc_block", "rload out 0 50",
+                 f"xdut {' '.join(places[port] for port in extraction.ports)} {extraction.name}",
+                 *supply, f"vsupply vdd 0 dc {kit.supply:g}"]
+        control = ["op", f"ac lin 1 {kit.frequency:g} {kit.frequency:g}",
+                   *characterise.report("y_real", "real(1 / v(rfin))"),
+                   *characterise.report("y_imag", "imag(1 / v(rfin))")]
+        deck = characterise.deck_text(f"admittance at RFIN of {extraction.name}, supply {case}", kit, "tt", 27,
+                                      bench, control)
+        values = characterise.read(spice.run(deck, Path(folder) / f"pad_{case}", kit.name), ["y_real", "y_imag"])
+        found[case] = complex(values["y_real"], values["y_imag"])
+    return found
+
+
 # re-solve of cex and lg
 
 def nearest(crossings, drawn):
@@ -479,6 +505,7 @@ def readback(kit_name, netlist=None, folder=None):
         raise ReadbackError(f"the extraction holds {len(first)} fingers of M1, {width:g} um in all, "
                             f"where the sizes give {stage['m1_fingers']:g}, {stage['m1_width']:g} um")
     op = operating_point(kit, extraction, found["pair"], folder)
+    pad = pad_admittance(kit, extraction, folder)
     figures = zin.prediction(kit.name, op, stage, diodes, folder)
     values = zin.drawn_values(root / "sizes" / f"{kit.name}.spice", ("cex_w", "cex_l", "lg_nh"))
     board = zin.drawn_values(root / "benches" / kit.name / "board.spice", ("board_q",), whole_file=False)
@@ -510,7 +537,7 @@ def readback(kit_name, netlist=None, folder=None):
     if resolved["lg"] is not None:
         resolved["point"] = network.stage_point(model, figures["ls"], resolved["cex"], resolved["lg"])
     return {"kit": kit.name, "netlist": extraction.path, "sha256": extraction.digest, **found,
-            "op": op, "figures": figures, "rp": rp, "network": model, "ls": figures["ls"], "drawn": drawn,
+            "op": op, "pad": pad, "figures": figures, "rp": rp, "network": model, "ls": figures["ls"], "drawn": drawn,
             "drawn_lg": drawn_lg, "resolved": resolved, "mim_per_area": per_area, "mim_per_perimeter": per_perimeter}
 
 
@@ -625,11 +652,16 @@ def json_result(result):
 def parasitics(result):
     """The figures of sizes/KIT.parasitics, each name with its unit."""
     capacitance, pads = result["capacitance"], result["pads"]
+    omega = 2 * math.pi * result["network"].frequency * 1e-15
     return {"rfin_shunt_ff": capacitance["RFIN"].shunt * 1e15, "rfin_diodes_ff": pads["RFIN"]["diodes_c"] * 1e15,
             "ls_shunt_ff": capacitance["LS"].shunt * 1e15, "ls_diodes_ff": pads["LS"]["diodes_c"] * 1e15,
             "gate_shunt_ff": capacitance["gate"].shunt * 1e15, "gate_source_ff": capacitance["gate_source"] * 1e15,
             "gate_drain_ff": capacitance["gate_drain"] * 1e15, "cc_parallel_ff": capacitance["cc_parallel"] * 1e15,
-            "gate_ohm": result["gate_ohm"], "source_ohm": result["source_ohm"]}
+            "gate_ohm": result["gate_ohm"], "source_ohm": result["source_ohm"],
+            "gate_fingers": result["op"]["m1_fingers"],
+            "rfin_ideal_us": result["pad"]["ideal"].real * 1e6, "rfin_ideal_ff": result["pad"]["ideal"].imag / omega,
+            "rfin_supplied_us": result["pad"]["supplied"].real * 1e6,
+            "rfin_supplied_ff": result["pad"]["supplied"].imag / omega}
 
 
 def parasitics_text(result, command):

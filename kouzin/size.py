@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kouzin import characterise, cli, network, output, sizes, zin
+from kouzin import bias, characterise, cli, netlist, network, output, sizes, zin
 from kouzin.kits import kit as find_kit
 from kouzin.spice import SpiceError
 
@@ -75,14 +75,38 @@ def interpolate(sweep, density, width_m):
     order = np.argsort(currents)
     found = {}
     for name in ("gm_s_per_m", "cgs_f_per_m", "cgd_f_per_m", "cgb_f_per_m", "gds_s_per_m", "css_f_per_m",
-                 "gss_s_per_m", "cdd_f_per_m", "vgs_v"):
+                 "gss_s_per_m", "cdd_f_per_m", "gmb_s_per_m", "vgs_v"):
         values = np.asarray(sweep[name], dtype=float)[order]
         found[name] = float(np.interp(density, currents[order], values))
     return {"gm": found["gm_s_per_m"] * width_m, "cgs": found["cgs_f_per_m"] * width_m,
             "cgd": found["cgd_f_per_m"] * width_m, "cgb": found["cgb_f_per_m"] * width_m,
             "gds": found["gds_s_per_m"] * width_m, "css": found["css_f_per_m"] * width_m,
             "gss": found["gss_s_per_m"] * width_m, "cdd": found["cdd_f_per_m"] * width_m,
+            "gmb": found["gmb_s_per_m"] * width_m, "width": width_m,
             "vgs": found["vgs_v"], "current": density * width_m}
+
+
+def supply_admittance(parasitics, frequency):
+    """What the supply bondwires add at the pad, from the read-back pad admittances with and without them."""
+    names = ("rfin_ideal_us", "rfin_ideal_ff", "rfin_supplied_us", "rfin_supplied_ff")
+    if not any(name in parasitics for name in names):
+        return 0j
+    missing = [name for name in names if name not in parasitics]
+    if missing:
+        raise SizeError(f"the parasitics set {', '.join(sorted(set(names) - set(missing)))} but not {', '.join(missing)}")
+    omega = 2 * math.pi * frequency
+    return complex((parasitics["rfin_supplied_us"] - parasitics["rfin_ideal_us"]) * 1e-6,
+                   omega * (parasitics["rfin_supplied_ff"] - parasitics["rfin_ideal_ff"]) * 1e-15)
+
+
+def gate_resistance(kit, parasitics, width_m):
+    """The read-back gate path scaled to the finger count: the channel poly of the fingers, which rules it,
+    stands in parallel."""
+    ohm = parasitics.get("gate_ohm", 0.0)
+    drawn = parasitics.get("gate_fingers")
+    if drawn is None:
+        return ohm
+    return ohm * drawn / (width_m / (kit.finger_um * 1e-6))
 
 
 def stage_network(kit, device, parasitics, board, rl, cc, rg, cout=0.0):
@@ -91,13 +115,17 @@ def stage_network(kit, device, parasitics, board, rl, cc, rg, cout=0.0):
     femto = lambda name: parasitics.get(name, 0.0) * 1e-15
     cp = femto("rfin_shunt_ff") + femto("rfin_diodes_ff")
     cs = femto("ls_shunt_ff") + femto("ls_diodes_ff")
-    drain = complex(device["gss"], omega * ((device["cdd"] - device["cgd"]) + device["css"]))
+    # the cascode's own gds feeds the load's voltage back to its source, which divides what it passes on
+    load = 1 / (1 / rl + 1 / network.PORT_OHM)
+    drain = complex(device["gss"] / (1 + device["gds"] * load),
+                    omega * ((device["cdd"] - device["cgd"]) + device["css"]))
     return network.Network(kit.frequency, device["gm"], device["cgs"] + femto("gate_source_ff"), cp,
                            cgd=device["cgd"] + femto("gate_drain_ff"), gds=device["gds"], rl=rl, lg_q=board["q"],
                            ls_loss=board["ls_loss"], cout=cout, cs=cs, cc=cc + femto("cc_parallel_ff"),
                            gate_g=1 / rg, cgb=device["cgb"] + femto("gate_shunt_ff"), drain_y=drain,
-                           gate_resistance=parasitics.get("gate_ohm", 0.0),
-                           source_resistance=parasitics.get("source_ohm", 0.0))
+                           gate_resistance=gate_resistance(kit, parasitics, device["width"]),
+                           source_resistance=parasitics.get("source_ohm", 0.0), gmb=device["gmb"],
+                           supply_y=supply_admittance(parasitics, kit.frequency))
 
 
 def read_board(kit_name):
@@ -154,14 +182,14 @@ def search(kit, sweeps, ratios, parasitics, board, cc, rg, largest_part_nh, wire
             width = fingers * finger_m
             currents = [density * width * point["ratio"] for point in ratios]
             cell = CELL_BRANCHES * density * finger_m / MIRROR_RATIO
-            supply = [current + cell * point["ratio"] for current, point in zip(currents, ratios)]
+            supply = [density * width * point["supply_ratio"] if "supply_ratio" in point
+                      else current + cell * point["ratio"] for current, point in zip(currents, ratios)]
             if not within_current(supply):
                 continue
             low_supply = max(current for current, point in zip(currents, ratios) if point["vdd_v"] < kit.supply)
             rl = HEADROOM_DROP_V / low_supply
             try:
-                devices = [interpolate(sweeps[(point["process"], point["temperature_c"])], density * point["ratio"],
-                                       width) for point in ratios]
+                devices = [interpolate(sweeps[sweep_key(point)], density * point["ratio"], width) for point in ratios]
             except SizeError:
                 continue
 
@@ -224,10 +252,71 @@ def solve_rb_width(kit_name, folder, cell_sizes, target_a, widths=RB_WIDTHS_UM, 
     return round((low + high) / 2, 2)
 
 
-def size(kit_name, folder, fixed_path, parasitics_path):
+def sweep_key(point):
+    return point["process"], point["temperature_c"], point.get("m1_vds_v")
+
+
+def device_sweeps(kit, folder, ratios, sweeps):
+    """M1's sweep at each point's process, temperature and drain voltage, the kit's half supply where none is known."""
+    for point in ratios:
+        key = sweep_key(point)
+        if key not in sweeps:
+            process, temperature, vds = key
+            name = f"device_{process}_{temperature:g}" + ("" if vds is None else f"_{vds:g}")
+            sweeps[key] = characterise.operating_points(kit.name, folder / name, vds=vds, process=process,
+                                                        temperature=temperature)
+    return sweeps
+
+
+def cell_ratios(kit, folder, cell):
+    """Every point's current against tt and 27 C from the bias cell alone."""
+    bias = characterise.bias_cell_currents(kit.name, folder, cell)
+    return [{**point, "reference": point["corner"] == characterise.REFERENCE_CORNER
+             and point["temperature_c"] == characterise.REFERENCE_CELSIUS} for point in bias["points"]]
+
+
+def block_ratios(kit, folder, sizes_path, raw_path, ratios):
+    """M1's current and the supply current against M1's at tt and 27 C, and M1's drain voltage, from
+    the operating point of the block's schematic with these sizes at every point."""
+    try:
+        circuit = netlist.resolve(sizes_path, raw_path)
+    except netlist.NetlistError as error:
+        raise SizeError(str(error)) from None
+    devices = bias.transistors(circuit)
+    found = []
+    for point in ratios:
+        combination = (point["process"], point["res"], point["vdd_v"], point["temperature_c"])
+        run = bias.run_point(kit, circuit, sizes_path, devices, combination, folder, cap=point["cap"])
+        found.append({**point, "m1_id_a": run["m1_id_a"], "idd_a": run["idd_a"],
+                      "m1_vds_v": round(run["devices"][bias.INPUT]["vds_v"], 2)})
+    reference = [point for point in found if point["reference"]][0]["m1_id_a"]
+    for point in found:
+        point["ratio"] = point["m1_id_a"] / reference
+        point["supply_ratio"] = point["idd_a"] / reference
+    return found
+
+
+def chosen_sizes(kit, best, rb_w, wire_nh, resistor, mim):
+    """Drawn sizes of the chosen design: RL's length on its fitted line and Cex's square side."""
+    rl_end, rl_slope = resistor
+    small, large = mim
+    rl_l = round(max((best["rl_ohm"] - rl_end) / rl_slope, 0.5), 2)
+    per_area = (large - small) / (CEX_SIDES_UM[1] ** 2 - CEX_SIDES_UM[0] ** 2)
+    offset = small - per_area * CEX_SIDES_UM[0] ** 2
+    cex_side = round(max(math.sqrt(max(best["cex_f"] - offset, 0.0) / per_area), CEX_LEAST_SIDE_UM), 2)
+    chosen = {"m1_nf": best["fingers"], "m1_wf": kit.finger_um, "m2_nf": best["fingers"], "m2_wf": kit.finger_um,
+              "cex_w": cex_side, "cex_l": cex_side, "rl_w": RL_WIDTH_UM, "rl_l": rl_l, "rb_w": rb_w,
+              "lg_nh": round(best["lg_part_nh"] + wire_nh, 2), "ls_nh": round(best["ls_h"] * 1e9, 2)}
+    return chosen, offset + per_area * cex_side ** 2
+
+
+def size(kit_name, folder, fixed_path, parasitics_path, raw_path=None):
     kit = find_kit(kit_name)
     folder = Path(folder)
     fixed, parasitics = read_inputs(kit.name, root / fixed_path, root / parasitics_path)
+    raw_path = Path(raw_path) if raw_path else root / "build" / "netlist" / f"lna_{kit.name}.raw.spice"
+    if not raw_path.is_file():
+        raise SizeError(f"the netlist {raw_path} is missing (make netlist writes it)")
     board = read_board(kit.name)
     wire_nh = fixed["wire_mm"] * board["nh_per_mm"]
 
@@ -235,57 +324,48 @@ def size(kit_name, folder, fixed_path, parasitics_path):
     cc = zin.mim_capacitance(kit.name, [(fixed["cc_w"], fixed["cc_l"])], folder)[0]
     rg = zin.resistance(kit.name, [(fixed["rg_w"], fixed["rg_l"])], folder)[0]
     short, long = zin.resistance(kit.name, [(RL_WIDTH_UM, length) for length in RL_LENGTHS_UM], folder)
-    rl_end, rl_slope = linear_fit(RL_LENGTHS_UM, (short, long))
-    small, large = zin.mim_capacitance(kit.name, [(side, side) for side in CEX_SIDES_UM], folder)
+    resistor = linear_fit(RL_LENGTHS_UM, (short, long))
+    mim = zin.mim_capacitance(kit.name, [(side, side) for side in CEX_SIDES_UM], folder)
 
-    # the ratios follow RB a little, so the search runs again with the RB it chose
+    # first round on the cell's own ratios, the second on the block's at the first round's sizes
     cell = {"mn_w": fixed["mn_w"], "mn_l": fixed["mn_l"], "mn1_nf": fixed["mn1_nf"], "mn2_nf": fixed["mn2_nf"],
             "mp_w": fixed["mp_w"], "mp_l": fixed["mp_l"], "rb_w": RB_START_W_UM, "rb_l": fixed["rb_l"]}
+    ratios = cell_ratios(kit, folder / "bias_0", cell)
     sweeps = {}
     for round_ in range(PASSES):
-        bias = characterise.bias_cell_currents(kit.name, folder / f"bias_{round_}", cell)
-        ratios = [{**point, "reference": point["corner"] == characterise.REFERENCE_CORNER
-                   and point["temperature_c"] == characterise.REFERENCE_CELSIUS} for point in bias["points"]]
-        for point in ratios:
-            key = (point["process"], point["temperature_c"])
-            if key not in sweeps:
-                sweeps[key] = characterise.operating_points(kit.name, folder / f"device_{key[0]}_{key[1]:g}",
-                                                            process=key[0], temperature=key[1])
+        device_sweeps(kit, folder, ratios, sweeps)
         best = search(kit, sweeps, ratios, parasitics, board, cc, rg, board["lg_most_nh"], wire_nh)
         reference_current = best["density_a_per_m"] * kit.finger_um * 1e-6 / MIRROR_RATIO
         cell = {**cell, "rb_w": solve_rb_width(kit.name, folder / f"rb_{round_}", cell, reference_current)}
-
-    # sides of the chosen parts
-    rl_l = round(max((best["rl_ohm"] - rl_end) / rl_slope, 0.5), 2)
-    per_area = (large - small) / (CEX_SIDES_UM[1] ** 2 - CEX_SIDES_UM[0] ** 2)
-    offset = small - per_area * CEX_SIDES_UM[0] ** 2
-    cex_side = round(max(math.sqrt(max(best["cex_f"] - offset, 0.0) / per_area), CEX_LEAST_SIDE_UM), 2)
-    chosen = {"m1_nf": best["fingers"], "m1_wf": kit.finger_um, "m2_nf": best["fingers"], "m2_wf": kit.finger_um,
-              "cex_w": cex_side, "cex_l": cex_side, "rl_w": RL_WIDTH_UM, "rl_l": rl_l, "rb_w": cell["rb_w"], "lg_nh": round(best["lg_part_nh"] + wire_nh, 2), "ls_nh": round(best["ls_h"] * 1e9, 2)}
+        chosen, cex = chosen_sizes(kit, best, cell["rb_w"], wire_nh, resistor, mim)
+        if round_ + 1 < PASSES:
+            trial = folder / f"round_{round_}.spice"
+            output.write_text(trial, sizes_text({"fixed": fixed_path, "parasitics": parasitics_path,
+                                                 "fixed_sizes": fixed, "chosen": chosen}, "kouzin size, a first round"))
+            ratios = block_ratios(kit, folder / f"block_{round_}", trial, raw_path, ratios)
 
     # predictions at every point with the chosen parts
     width = best["width_m"]
-    cex = offset + per_area * cex_side ** 2
     predicted = []
     for point in ratios:
-        device = interpolate(sweeps[(point["process"], point["temperature_c"])],
-                             best["density_a_per_m"] * point["ratio"], width)
+        device = interpolate(sweeps[sweep_key(point)], best["density_a_per_m"] * point["ratio"], width)
         model = stage_network(kit, device, parasitics, board, best["rl_ohm"], cc, rg)
         s11_db, s21_db = network.stage_db(model, chosen["ls_nh"] * 1e-9, cex, chosen["lg_nh"] * 1e-9)
+        supply = (device["current"] * point["supply_ratio"] / point["ratio"] if "supply_ratio" in point
+                  else device["current"] * (1 + CELL_BRANCHES / MIRROR_RATIO / best["fingers"]))
         predicted.append({"corner": point["corner"], "temperature_c": point["temperature_c"],
                           "s11_db": s11_db, "s21_db": s21_db, "gm_s": device["gm"],
-                          "id_a": device["current"],
-                          "idd_a": device["current"] * (1 + CELL_BRANCHES / MIRROR_RATIO / best["fingers"])})
+                          "id_a": device["current"], "idd_a": supply, "m1_vds_v": point.get("m1_vds_v")})
 
     # noise match at the typical point
     typical = [point for point in ratios if point["reference"]][0]
-    device = interpolate(sweeps[(typical["process"], typical["temperature_c"])], best["density_a_per_m"], width)
+    device = interpolate(sweeps[sweep_key(typical)], best["density_a_per_m"], width)
     noise = characterise.noise_parameters(kit.name, folder / "noise", device["vgs"])
     model = stage_network(kit, device, parasitics, board, best["rl_ohm"], cc, rg)
     omega = 2 * math.pi * kit.frequency
     lg = chosen["lg_nh"] * 1e-9
     source = 50 + 1j * omega * lg + omega * lg / board["q"]
-    at_pad = 1 / (1 / source + 1j * omega * model.cp + model.gp)
+    at_pad = 1 / (1 / source + 1j * omega * model.cp + model.gp + model.supply_y)
     at_gate = at_pad + 1 / (1j * omega * cc)
     yopt = complex(noise["yopt_real_s"], noise["yopt_imag_s"]) / noise["width_m"] * width
     nf_db = characterise.noise_figure_db(noise["nfmin_db"], noise["rn_ohm"] * noise["width_m"] / width, yopt,

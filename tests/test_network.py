@@ -214,12 +214,12 @@ def resistive_nodal_stage(net, ls, cex, lg):
 
     # nodes: pad, CC's gate plate, gate, inner source, source pad, out
     matrix = np.zeros((6, 6), dtype=complex)
-    matrix[0, :2] = [1 / source + net.gp + 1j * W * net.cp + ycc, -ycc]
+    matrix[0, :2] = [1 / source + net.gp + 1j * W * net.cp + net.supply_y + ycc, -ycc]
     matrix[1, :3] = [-ycc, ycc + yrg, -yrg]
     matrix[2, 1:4] = [-yrg, yrg + yct + 1j * W * (net.cgd + net.cgb) + net.gate_g, -yct]
-    matrix[3, 2:5] = [-yct - net.gm, yct + net.gm + net.gds + yrs, -yrs]
+    matrix[3, 2:5] = [-yct - net.gm, yct + net.gm + net.gds + net.gmb + yrs, -yrs]
     matrix[4, 3:5] = [-yrs, yrs + yls]
-    matrix[5, 2:4] = [net.gm - 1j * W * net.cgd, -net.gm - net.gds]
+    matrix[5, 2:4] = [net.gm - 1j * W * net.cgd, -net.gm - net.gds - net.gmb]
     matrix[5, 5] = load
     voltages = np.linalg.solve(matrix, np.array([1 / source, 0, 0, 0, 0, 0]))
     zin = source / (1 - voltages[0]) - 50
@@ -237,6 +237,48 @@ def test_series_resistances_against_a_nodal_solve():
     s11, s21 = resistive_nodal_stage(net, LS, 150e-15, lg)
     assert point.s11 == pytest.approx(s11, rel=1e-10)
     assert point.s21 == pytest.approx(s21, rel=1e-10)
+
+
+@pytest.mark.parametrize("supply", [complex(-0.28e-3, 0.17e-3), complex(0.4e-3, -0.2e-3)])
+def test_body_and_supply_against_a_nodal_solve(supply):
+    net = replace(resistive_board(), gmb=5e-3, supply_y=supply)
+    lg = 2.2e-9
+    point = network.stage_point(net, LS, 150e-15, lg)
+    s11, s21 = resistive_nodal_stage(net, LS, 150e-15, lg)
+    assert point.s11 == pytest.approx(s11, rel=1e-10)
+    assert point.s21 == pytest.approx(s21, rel=1e-10)
+
+
+def test_body_and_supply_move_the_stage():
+    net = resistive_board()
+    base = network.stage_point(net, LS, 150e-15, 2.2e-9)
+    body = network.stage_point(replace(net, gmb=5e-3), LS, 150e-15, 2.2e-9)
+    supply = network.stage_point(replace(net, supply_y=complex(-0.28e-3, 0)), LS, 150e-15, 2.2e-9)
+    assert abs(body.s21) < abs(base.s21)
+    assert supply.zpad.real < base.zpad.real
+
+
+def test_supply_admittance_adds_at_the_pad():
+    net = resistive_board()
+    supply = complex(-0.28e-3, 0.17e-3)
+    plain = network.exact_input_impedance(net, LS, 150e-15)
+    added = network.exact_input_impedance(replace(net, supply_y=supply), LS, 150e-15)
+    assert added == pytest.approx(1 / (1 / plain + supply), rel=1e-12)
+
+
+@pytest.mark.parametrize("supply", [complex(-0.28e-3, 0.17e-3), complex(-0.28e-3, -0.17e-3)])
+def test_body_and_supply_with_a_drain_node_against_ngspice(tmp_path, supply):
+    net = replace(resistive_board(), drain_y=complex(30e-3, 1.5e-3), gmb=5e-3, supply_y=supply)
+    lg = network.exact_gate_inductance(net, LS, 150e-15)
+    found = network.compare_with_ngspice(net, LS, 150e-15, lg, tmp_path)
+    assert found.agrees, found
+
+
+@pytest.mark.parametrize("change", [dict(gmb=-1e-3), dict(gmb=math.nan), dict(supply_y=complex(math.inf, 0)),
+                                    dict(supply_y=complex(0, math.nan))])
+def test_garbled_body_or_supply_fails(change):
+    with pytest.raises(ValueError):
+        replace(resistive_board(), **change)
 
 
 def test_series_resistances_with_a_drain_node_against_ngspice(tmp_path):

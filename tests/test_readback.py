@@ -237,6 +237,33 @@ def test_usage():
     assert readback.main(["sky130", "--unknown"]) == 2
 
 
+# the supply at the pad
+
+def test_pad_admittance_by_hand(tmp_path):
+    # ideal: j w 100 fF; through the board: 100 fF in series with the VSS bondwire, 1 nH and 0.3 ohm
+    # with 7.5 fF of its capacitance to the board at the die's end
+    kit = find_kit("sky130")
+    path = CASES / "readback_pad_admittance.spice"
+    extraction = readback.Extraction(path, "lna_sky130", ["RFIN", "LS", "RFOUT", "VDD", "VSS"], [], [], [], "")
+    found = readback.pad_admittance(kit, extraction, tmp_path)
+    omega = 2 * math.pi * kit.frequency
+    wire = 1 / (1 / (0.3 + 1j * omega * 1e-9) + 1j * omega * 7.5e-15)
+    supplied = 1 / (1 / (1j * omega * 100e-15 + 1e-9) + wire)
+    assert found["ideal"].imag == close(omega * 100e-15, rel=1e-4)
+    assert found["supplied"].imag == close(supplied.imag, rel=1e-4)
+    assert found["supplied"].real == close(supplied.real, rel=1e-3)
+
+    # the wire moves the capacitance by 2.3%, ten times the tolerance
+    assert supplied.imag / (omega * 100e-15) - 1 > 0.02
+
+
+def test_pad_admittance_of_an_unknown_port_fails(tmp_path):
+    extraction = readback.Extraction(CASES / "readback_pad_admittance.spice", "lna_sky130",
+                                     ["RFIN", "LS", "RFOUT", "VDD", "VSS", "TEST"], [], [], [], "")
+    with pytest.raises(ReadbackError, match="TEST"):
+        readback.pad_admittance(find_kit("sky130"), extraction, tmp_path)
+
+
 # the extracted block
 
 @pytest.fixture(scope="module")
@@ -355,7 +382,8 @@ def test_write_twice_gives_the_same_bytes(extracted_block, monkeypatch, tmp_path
                                            f"from {shown} (sha256 ")
     values = sizes.read(target)
     assert list(values) == ["rfin_shunt_ff", "rfin_diodes_ff", "ls_shunt_ff", "ls_diodes_ff", "gate_shunt_ff",
-                            "gate_source_ff", "gate_drain_ff", "cc_parallel_ff", "gate_ohm", "source_ohm"]
+                            "gate_source_ff", "gate_drain_ff", "cc_parallel_ff", "gate_ohm", "source_ohm",
+                            "gate_fingers", "rfin_ideal_us", "rfin_ideal_ff", "rfin_supplied_us", "rfin_supplied_ff"]
     assert all(value > 0 for value in values.values())
     assert not list(target.parent.glob("*.part"))
 

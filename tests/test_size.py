@@ -65,7 +65,7 @@ def sweep():
     return {"process": "tt", "temperature_c": 27.0, "id_a_per_m": [10.0, 30.0], "vgs_v": [0.7, 0.8],
             "gm_s_per_m": [100.0, 200.0], "cgs_f_per_m": [1e-9, 1e-9], "cgd_f_per_m": [2e-10, 4e-10],
             "cgb_f_per_m": [1e-10, 1e-10], "gds_s_per_m": [5.0, 7.0], "css_f_per_m": [1e-9, 1e-9],
-            "gss_s_per_m": [110.0, 210.0], "cdd_f_per_m": [4e-10, 6e-10]}
+            "gss_s_per_m": [110.0, 210.0], "cdd_f_per_m": [4e-10, 6e-10], "gmb_s_per_m": [20.0, 40.0]}
 
 
 def test_interpolate_by_hand():
@@ -75,12 +75,79 @@ def test_interpolate_by_hand():
     assert found["current"] == pytest.approx(2e-3)
     assert found["vgs"] == pytest.approx(0.75)
     assert found["cgd"] == pytest.approx(3e-14)
+    assert found["gmb"] == pytest.approx(3e-3)
 
 
 @pytest.mark.parametrize("density", [9.99, 30.01])
 def test_interpolate_refuses_a_density_past_the_sweep(density):
     with pytest.raises(size.SizeError, match="outside the sweep"):
         size.interpolate(sweep(), density, 100e-6)
+
+
+# read-back figures
+
+PAD = {"rfin_ideal_us": 1002.0, "rfin_ideal_ff": 374.5, "rfin_supplied_us": 722.0, "rfin_supplied_ff": 385.5}
+
+
+def test_supply_admittance_by_hand():
+    # 722 - 1002 uS, and 11 fF at 2.4 GHz is 0.16588 mS
+    found = size.supply_admittance(PAD, 2.4e9)
+    assert found.real == pytest.approx(-280e-6)
+    assert found.imag == pytest.approx(2 * math.pi * 2.4e9 * 11e-15)
+
+
+def test_no_pad_figures_leave_the_pad_alone():
+    assert size.supply_admittance({"gate_ohm": 12.0}, 2.4e9) == 0j
+
+
+@pytest.mark.parametrize("missing", sorted(PAD))
+def test_half_the_pad_figures_fail(missing):
+    with pytest.raises(size.SizeError, match=missing):
+        size.supply_admittance({name: value for name, value in PAD.items() if name != missing}, 2.4e9)
+
+
+@pytest.mark.parametrize("fingers, ohm", [(28, 17.0), (14, 34.0), (56, 8.5)])
+def test_gate_resistance_follows_the_fingers(fingers, ohm):
+    kit = size.find_kit("sky130")
+    found = size.gate_resistance(kit, {"gate_ohm": 17.0, "gate_fingers": 28}, fingers * kit.finger_um * 1e-6)
+    assert found == pytest.approx(ohm)
+
+
+def test_gate_resistance_without_a_finger_count_stays():
+    kit = size.find_kit("sky130")
+    assert size.gate_resistance(kit, {"gate_ohm": 17.0}, 14 * kit.finger_um * 1e-6) == 17.0
+
+
+# block ratios
+
+def block_point(corner, temperature, m1_id, idd, vds, reference=False):
+    return {"corner": corner, "process": corner[:2], "res": "typ", "cap": "typ", "vdd_v": 1.8,
+            "temperature_c": temperature, "reference": reference, "run": (m1_id, idd, vds)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_block_ratios_against_the_typical_point_in_both_orders(monkeypatch, tmp_path, order):
+    points = [block_point("tt", 27.0, 2e-3, 2.4e-3, 0.634, reference=True),
+              block_point("ff", 125.0, 3e-3, 3.5e-3, 0.551),
+              block_point("ss", -40.0, 1e-3, 1.3e-3, 0.487)][::order]
+    runs = {(point["process"], point["temperature_c"]): point["run"] for point in points}
+
+    def run_point(kit, circuit, sizes_path, devices, combination, folder, cap=None):
+        m1_id, idd, vds = runs[(combination[0], combination[3])]
+        return {"m1_id_a": m1_id, "idd_a": idd, "devices": {"xm1": {"vds_v": vds}}}
+
+    monkeypatch.setattr(size.netlist, "resolve", lambda sizes_path, raw_path: "")
+    monkeypatch.setattr(size.bias, "transistors", lambda circuit: [])
+    monkeypatch.setattr(size.bias, "run_point", run_point)
+    found = {point["corner"]: point for point in size.block_ratios(size.find_kit("sky130"), tmp_path, "s", "r", points)}
+    assert found["tt"]["ratio"] == 1.0 and found["tt"]["supply_ratio"] == pytest.approx(1.2)
+    assert found["ff"]["ratio"] == pytest.approx(1.5) and found["ff"]["supply_ratio"] == pytest.approx(1.75)
+    assert found["ss"]["ratio"] == pytest.approx(0.5) and found["ss"]["m1_vds_v"] == 0.49
+
+
+def test_sizing_without_the_netlist_fails(tmp_path):
+    with pytest.raises(size.SizeError, match="make netlist"):
+        size.size("sky130", tmp_path, "sizes/sky130.fixed", "sizes/sky130.parasitics", raw_path=tmp_path / "none.spice")
 
 
 # inputs

@@ -22,7 +22,7 @@ The package's own commands run in the venv (`.venv/bin/kouzin`, or `python -m ko
 | `kouzin ceiling KIT --current A` | the highest S21 that meets S11 at most -10 dB, against Cp |
 | `python -m kouzin.zin KIT FOLDER` | the zin bench against the exact network |
 | `python -m kouzin.wiring NETLIST` | the resistance of the current paths of lna_sky130 in an extraction with wiring resistance |
-| `kouzin size KIT [--json FILE]` | writes `sizes/KIT.spice` from `sizes/KIT.fixed` and `sizes/KIT.parasitics`: M1's density and fingers, Ls, Cex, Lg as an E12 part and the wire, RL and RB, with S11, S21 and the supply current predicted at every locked point ([Sizing of lna_sky130](docs/sizing-sky130.md)); from scratch it takes 24 s on one core (`taskset -c 7`, the run of the commit that adds it) |
+| `kouzin size KIT [--json FILE]` | writes `sizes/KIT.spice` from `sizes/KIT.fixed` and `sizes/KIT.parasitics`: M1's density and fingers, Ls, Cex, Lg as an E12 part and the wire, RL and RB, with S11, S21 and the supply current predicted at every locked point ([Sizing of lna_sky130](docs/sizing-sky130.md)); from scratch it takes 28 s on one core (`taskset -c 5`, the run of the commit that adds the second round on the block's operating point) |
 | `python -m kouzin.bias KIT [--json FILE]` | the block's operating point at every combination of process, passives, supply and temperature: the greatest supply current, the least gm of M1, their spreads, the headroom at the low supply, and the crossings that lie beyond the locked corners as corner entries |
 | `kouzin readback KIT [--netlist FILE] [--write]` | the wiring capacitance, diodes and wiring resistance of the input network in the extraction, and Cex and Lg re-solved with them beside the drawn ones; `--write` puts the parasitics in `sizes/KIT.parasitics` ([Readback of the extracted block](docs/readback.md)) |
 | `python -m kouzin.gate KIT [NETLIST]` | M1's gate resistance from the drawing, in parts, with the channel distributed and lumped as Magic extracts it, and against the extracted figure of NETLIST; it draws the block in memory and needs the klayout module |

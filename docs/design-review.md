@@ -7,7 +7,7 @@ Each finding of the design review of the plan, and each case of the second revie
 | Finding | Covered by | State |
 |---|---|---|
 | DR-1 gain ceiling on SG13G2 | `kouzin ceiling KIT` searches the exact network over Ls and Cex for S11 at most -10 dB, and `tests/test_network.py` holds it against an ngspice deck of the ideal network (3e-6 dB on S21). At Cp 235 fF the SG13G2 ceiling is 0.8 to 4.6 dB and near 100 fF 8.8 to 10.4 dB (`docs/equations.md`). The SKY130 diodes are drawn at 42 um2 and 59 um each. The ceiling at the lowest-current corner, with the shortest wire, is the sizing's. | partly; `open:sizing-shortest-wire`, `open:build-lna-sg13g2` |
-| DR-2 Eqs. 10, 11 and 13 fail where Cp gives gain | `kouzin.network` holds both forms. The worked case reads 50.3 ohm from Eq. 10 against 22.1 ohm exact, and the exact peak at 667 fF against a/b = 381 fF (`tests/test_network.py`, `tests/test_cli.py`). `tests/test_zin.py` holds the exact curve to the zin bench of both kits within 10% (worst 8.3%), where Eq. 10 is off by up to 81%. The peak position holds on sky130 (+4.5%) and misses on sg13g2. | partly; `open:zin-peak`, `open:eq10-against-zin` |
+| DR-2 Eqs. 10, 11 and 13 fail where Cp gives gain | `kouzin.network` holds both forms. The worked case reads 50.3 ohm from Eq. 10 against 22.1 ohm exact, and the exact peak at 667 fF against a/b = 381 fF (`tests/test_network.py`, `tests/test_cli.py`). `tests/test_zin.py` holds the exact curve to the zin bench of both kits within 10% (worst 8.3%), where Eq. 10 is off by up to 91%. The peak position holds on sky130 (+3.2%) and misses on sg13g2. | partly; `open:zin-peak`, `open:eq10-against-zin` |
 | DR-3 SG13G2 antenna-diode models hide their capacitance | `kouzin characterise sg13g2` gives the diodes' C and G per area and perimeter at 1 MHz and 5.25 GHz: dantenna 0.937 fF/um2 against 0.020 fF/um2 (`docs/equations.md`, `tests/test_characterise.py`). The zin benches add the hidden capacitance at RFIN as a bench element computed from the drawn diodes (54.5 fF on SG13G2), and the prediction uses the 1 MHz capacitance. The rf bench of the SG13G2 block and the datasheet are not built. | partly; `open:build-lna-sg13g2`, `open:datasheet-sg13g2` |
 | DR-4 NF referral in ngspice | `tests/test_noise_figure.py` runs the rf bench's noise lines on a matched 3 dB pad at -40, 27 and 125 C and holds 10 log10(1 + T/290) within 0.05 dB. The source and load ports are noiseless and the source noise enters by formula (`docs/benches.md`). | covered |
 | DR-5 constant-gm bias current over corners | `kouzin characterise KIT` runs the block's constant-gm cell, referenced to the input device's type, at the six locked corners and -40, 27 and 125 C: greatest ratio 1.496 (sky130) and 1.701 (sg13g2) at ff_hv and 125 C. The SKY130 cell matches the block's MN1 within 0.2% (`tests/test_bias_cross_check.py`). The rf bench prints idd_ma at every corner on the extracted netlist, where the block draws 2.73 mA at tt and 27 C and 4.52 mA at ff_hv and 125 C (1.66 times) in the signoff run with wiring resistance and supply bondwires. The cascode gate is fed from a bias node. | covered for the cell; the sizing from the ratio is the next issue's |
@@ -15,10 +15,10 @@ Each finding of the design review of the plan, and each case of the second revie
 | DR-7 gain word against the locked rows | None yet. | `open:gain-word` |
 | DR-8 planted faults that may not fail their rows | None yet. | the `open:fault-*` rows |
 | DR-9 optimistic noise from the kit models | `kouzin characterise` reports NFmin 0.053 dB for sky130 and 0.63 dB for sg13g2 (rf variant, with gate resistance). `kouzin.noise` uses NFmin, Rn and Yopt directly and gives gamma, delta and c only below a condition number of 100. The block is extracted with wiring resistance, and no datasheet exists yet. | partly; `open:datasheet-sky130` |
-| DR-10 the sizing never aimed at S21 | `kouzin size` takes the design of greatest least S21 over the locked points, searching M1's density from 6 to 40 uA/um with its fingers, Ls and Cex on the exact network (Sizing of lna_sky130, Sizing with kouzin size). Its first pass moved the least extracted S21 from 9.18 to 9.75 dB. | partly; `lna_sky130:spec:s21`, `open:sizing-supply-wires` |
+| DR-10 the sizing never aimed at S21 | `kouzin size` takes the design of greatest least S21 over the locked points, searching M1's density from 6 to 40 uA/um with its fingers, Ls and Cex on the exact network, with M1's current and drain voltage from the block's own operating point at each point and the supply wires' admittance at RFIN read back from the extraction (Sizing of lna_sky130, Sizing with kouzin size). Pass 1 moved the least extracted S21 from 9.18 to 9.75 dB. With the supply wires in the network, pass 4 moved the worst S11 to -9.34 dB at the cost of S21 (8.70 dB least); the network reads S21 0.9 to 1.2 dB above the extraction. | partly; `lna_sky130:spec:s11`, `lna_sky130:spec:s21`, `open:sizing-gain-prediction` |
 | DR-11 sizes file generated and corrected by hand | `sizes/sky130.spice` is written only by `kouzin size sky130` from `sizes/sky130.fixed` and `sizes/sky130.parasitics`, which `kouzin readback sky130 --write` renews. make never rewrites it, and signoff's rebuilt check holds it to the copy that `make` writes in `build/rebuilt` (`signoff/lna_sky130.toml`). `tests/test_size.py` runs the command twice and compares the bytes. | covered |
-| DR-12 worst supply current on a crossing | `python -m kouzin.bias sky130` runs the block's schematic at 81 combinations of process (tt, ss, ff), passives (low, typ, high), supply (1.62, 1.8, 1.98 V) and temperature (-40, 27, 125 C). On pass 1 the greatest supply current is 4.97 mA at ss with low passives, 1.98 V and 125 C, above the 4.86 mA of the worst locked point (ff_hv, 125 C), and M1's least gm is 22.8 mS at ff with high passives, 1.62 V and 125 C. The current crossing is a corner of the project's own configuration (`signoff/lna_sky130.toml`), where the extracted block draws 4.76 mA at 125 C. The gm crossing, run once as a corner, gave S21 of 9.15 dB and an S21 spread of 3.02 dB against the goal of 3, so it stands as `open:corner-least-gm` until the spread comes down. M1's gm spreads 1.75 times against the aim of 1.3. The best cell found on the schematic, a cascoded replica core of M1's own fingers (`tests/cases/bias_replica_core.spice`), reaches 1.37 times and 3.87 mA, and is not drawn. | partly; `open:corner-least-gm`, `open:sizing-supply-wires` |
-| DR-14 gate resistance over the channel | Magic's resistance extraction on SKY130 does give the channel poly, with each finger's gate terminal lumped at mid-channel, so the premise of the finding was wrong and no pending row is needed. `python -m kouzin.gate sky130 NETLIST` computes M1's gate resistance from the path as `layout/lna.py` draws it, with the kit's sheet and cut resistances from Magic's sky130A technology file. For the 28 fingers of pass 1 it is 8.48 ohm with the channel distributed (R_f/12 a finger) and 18.05 ohm with the terminal at mid-channel (R_f/4), 5.0% above the extracted 17.19 ohm. `tests/test_gate.py` draws and extracts the block and holds the two within 15%. At tt and 27 C on the schematic the extracted figure costs 0.60 dB of NF and 0.43 dB of S21 and the physical one 0.30 dB and 0.21 dB (`docs/calc/gate_resistance_nf.py`, Gate resistance of M1). | covered; signoff carries Magic's lumped figure, about 0.3 dB of NF pessimistic at tt |
+| DR-12 worst supply current on a crossing | `python -m kouzin.bias sky130` runs the block's schematic at 81 combinations of process (tt, ss, ff), passives (low, typ, high), supply (1.62, 1.8, 1.98 V) and temperature (-40, 27, 125 C). On pass 4 the greatest supply current is 4.61 mA at ss with low passives, 1.98 V and 125 C, above the 4.50 mA of the worst locked point (ff_hv, 125 C), and M1's least gm is 23.0 mS at ff with high passives, 1.62 V and 125 C. The current crossing is a corner of the project's own configuration (`signoff/lna_sky130.toml`), where the extracted block of pass 4 draws 4.41 mA at 125 C. The gm crossing, run once as a corner on pass 1, gave S21 of 9.15 dB and an S21 spread of 3.02 dB against the goal of 3, so it stands as `open:corner-least-gm` until the spread comes down. M1's gm spreads 1.68 times against the aim of 1.3. The best cell found on the schematic, a cascoded replica core of M1's own fingers (`tests/cases/bias_replica_core.spice`), reaches 1.37 times and 3.87 mA, and is not drawn. | partly; `open:corner-least-gm`, `lna_sky130:spec:s21` |
+| DR-14 gate resistance over the channel | Magic's resistance extraction on SKY130 does give the channel poly, with each finger's gate terminal lumped at mid-channel, so the premise of the finding was wrong and no pending row is needed. `python -m kouzin.gate sky130 NETLIST` computes M1's gate resistance from the path as `layout/lna.py` draws it, with the kit's sheet and cut resistances from Magic's sky130A technology file. For the 32 fingers of pass 4 it is 7.58 ohm with the channel distributed (R_f/12 a finger) and 15.96 ohm with the terminal at mid-channel (R_f/4), 5.1% above the extracted 15.18 ohm. `tests/test_gate.py` draws and extracts the block and holds the two within 15%. At tt and 27 C on the schematic of pass 1 the extracted figure costs 0.60 dB of NF and 0.43 dB of S21 and the physical one 0.30 dB and 0.21 dB (`docs/calc/gate_resistance_nf.py`, Gate resistance of M1). | covered; signoff carries Magic's lumped figure, about 0.3 dB of NF pessimistic at tt |
 
 ## Second review of the plan
 

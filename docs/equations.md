@@ -69,12 +69,12 @@ The SKY130 cell's current at tt and 27 C agrees with MN1 of the drawn block (73.
 
 The pad is sized with the diodes' capacitance at 1 MHz, and each bench adds at RFIN the capacitance that the diode models hide at the centre frequency, computed from the drawn diodes as their capacitance at 1 MHz less that at the centre frequency (design review DR-3). It is 54.5 fF on SG13G2 and zero on SKY130.
 
-`python -m kouzin.zin KIT FOLDER` runs the bench, builds the exact network from the characterisation runs at the bench's own operating point (M1, M2, the diodes, the MiMs and the poly resistors) and holds Re(Zin) to 10% at every point and the peak to 10% in Cex. Eq. 10 is printed beside it. From `python -m kouzin.zin sky130 build/kouzin/sky130/zin` and the same for sg13g2, with the bondwires of the board model carrying their capacitance to the ground plane, on the sized block (pass 1, 28 fingers) for sky130:
+`python -m kouzin.zin KIT FOLDER` runs the bench, builds the exact network from the characterisation runs at the bench's own operating point (M1, M2, the diodes, the MiMs and the poly resistors) and holds Re(Zin) to 10% at every point and the peak to 10% in Cex. Eq. 10 is printed beside it. From `python -m kouzin.zin sky130 build/kouzin/sky130/zin` and the same for sg13g2, with the bondwires of the board model carrying their capacitance to the ground plane, on the sized block (pass 4, 32 fingers, Ls 1.3 nH) for sky130:
 
 | Kit | Sweep | Worst error of the exact network | Eq. 10 error | Peak, bench against exact |
 |---|---|---|---|---|
-| sky130 | as drawn | +2.5% | +8% to +72% | none inside the sweep |
-| sky130 | 200 fF added | -3.5% | +28% to +48% | 206 fF against 215 fF (+4.5%) |
+| sky130 | as drawn | -3.4% | +6% to +91% | none inside the sweep |
+| sky130 | 200 fF added | +3.5% | +26% to +62% | 246 fF against 254 fF (+3.2%) |
 | sg13g2 | as drawn | -7.5% | +20% to +39% | none inside the sweep |
 | sg13g2 | 200 fF added | +8.3% | -5% to +81% | 175 fF against 234 fF (+33%) |
 

@@ -1,6 +1,6 @@
 # Gate resistance of M1
 
-M1 of lna_sky130 is 28 fingers of 5 um by 0.15 um (pass 1 of `kouzin size`). Each finger is contacted at both ends, in a row above and a row below the diffusion. In each row, poly pieces join the fingers in pairs across their shared source, and each piece carries four poly contacts and four mcon. A met1 strap 0.6 um wide runs along each row, and met1 and met2 risers join the two straps at both ends. Four met4 stripes come down from the top plate of CC through stacks of via3, via2 and via1 onto the upper strap. The lower strap is fed only through the risers.
+M1 of lna_sky130 is 32 fingers of 5 um by 0.15 um (pass 4 of `kouzin size`). Each finger is contacted at both ends, in a row above and a row below the diffusion. In each row, poly pieces join the fingers in pairs across their shared source, and each piece carries four poly contacts and four mcon. A met1 strap 0.6 um wide runs along each row, and met1 and met2 risers join the two straps at both ends. Four met4 stripes come down from the top plate of CC through stacks of via3, via2 and via1 onto the upper strap. The lower strap is fed only through the risers.
 
 ## Model
 
@@ -12,27 +12,27 @@ The channel has two models. A finger of sheet resistance R_sq, width W and lengt
 
 ## Figures
 
-`python -m kouzin.gate sky130 build/extracted/lna_sky130.spice`, on the extraction with wiring resistance that `signoff extract signoff/lna_sky130.toml` writes, gives:
+`python -m kouzin.gate sky130 NETLIST`, on the extraction with wiring resistance of the pass 4 signoff run (`build/signoff/lna_sky130/netlists/lna_sky130.spice`), gives:
 
 | Part | Distributed channel | Lumped channel |
 |---|---|---|
 | met4 stripes | 0.057 ohm | 0.057 ohm |
-| via stacks | 0.375 ohm | 0.376 ohm |
-| met1 straps | 0.275 ohm | 0.287 ohm |
-| risers | 0.070 ohm | 0.073 ohm |
-| mcon | 0.080 ohm | 0.080 ohm |
-| poly contacts | 1.302 ohm | 1.305 ohm |
-| poly stubs | 1.524 ohm | 1.521 ohm |
-| channel poly | 4.794 ohm | 14.353 ohm |
-| total | 8.477 ohm | 18.052 ohm |
+| via stacks | 0.377 ohm | 0.377 ohm |
+| met1 straps | 0.325 ohm | 0.344 ohm |
+| risers | 0.065 ohm | 0.069 ohm |
+| mcon | 0.070 ohm | 0.070 ohm |
+| poly contacts | 1.147 ohm | 1.148 ohm |
+| poly stubs | 1.335 ohm | 1.332 ohm |
+| channel poly | 4.199 ohm | 12.562 ohm |
+| total | 7.576 ohm | 15.959 ohm |
 
-The extracted figure of the path from CC's top plate to M1's gates is 17.188 ohm (`python -m kouzin.wiring` on the same extraction). The lumped total lies 5.0% above it, inside the 15% that `tests/test_gate.py` allows. That test draws and extracts the block afresh each time. The extracted figure exceeds the distributed total by 8.71 ohm, and the channel accounts for 9.56 ohm of the difference. The extraction therefore puts M1's gate resistance at about twice its physical value. The shares shift a little between the two columns because the lumped channel spreads the current more evenly over the fingers. The 40-finger first cut read 6.41 ohm distributed, 13.13 ohm lumped and 12.46 ohm extracted.
+The extracted figure of the path from CC's top plate to M1's gates is 15.183 ohm (`python -m kouzin.wiring` on the same extraction). The lumped total lies 5.1% above it, inside the 15% that `tests/test_gate.py` allows. That test draws and extracts the block afresh each time. The extracted figure exceeds the distributed total by 7.61 ohm, and the channel accounts for 8.36 ohm of the difference. The extraction therefore puts M1's gate resistance at about twice its physical value. The shares shift a little between the two columns because the lumped channel spreads the current more evenly over the fingers. The 40-finger first cut read 6.41 ohm distributed, 13.13 ohm lumped and 12.46 ohm extracted, and the 28 fingers of pass 1 8.48, 18.05 and 17.19 ohm. `kouzin size` scales the read-back figure by the finger count, which these three hold within 4%.
 
 Only the totals are compared with the extraction. Magic's network does not split into the same parts: its resistor from each finger's terminal to the contact row is 922.5 ohm, against 888.5 ohm for half the channel and the stub here.
 
 ## Effect on NF and S21
 
-`.venv/bin/python docs/calc/gate_resistance_nf.py` runs the rf bench on the schematic netlist at tt and 27 C, with a resistor in series with M1's gate. CC and Cex stay on the gate net.
+`.venv/bin/python docs/calc/gate_resistance_nf.py` ran the rf bench on the schematic netlist of pass 1 (28 fingers, Lg 11 nH, Ls 1 nH) at tt and 27 C, with a resistor in series with M1's gate. CC and Cex stay on the gate net.
 
 | Gate resistance | NF | S21 | S11 |
 |---|---|---|---|

@@ -27,6 +27,10 @@ Each diode on RFIN or LS must be the kit's n diode from VSS or its p diode to VD
 
 The resistance from CC's top plate to M1's gates taken together and from the LS pin to M1's sources taken together comes from the wiring solver of `python -m kouzin.wiring`. The network takes them as a series gate resistance and a series source resistance.
 
+## Admittance at RFIN
+
+Two ac runs of the extraction at tt and 27 C give the admittance at RFIN at the kit's frequency, with a 1 A source into RFIN, LS on its bondwire and RFOUT on 50 ohm behind the board's DC block. In the first VDD and VSS are ideal, in the second they come through the board's supply bondwires and decoupling (`board_supply`). The difference is what the supply wires add at the pad, and `kouzin size` puts it at the pad of its network. `tests/test_readback.py` holds both runs to a hand calculation on a pad of 100 fF to VSS, where the wire adds 2.3% of capacitance, against a tolerance of 0.01%.
+
 ## Re-solve
 
 M1 and M2 are biased as the extraction biases them: an ngspice op of the extracted block at tt and 27 C, with RFIN at 0 V and LS to ground through its bondwire, gives the mean Vgs and Vds of each finger from its node voltages. The exact network is then built from the characterisation at that bias, as the zin comparison builds it, with the parasitics above. Cex is solved for Re(Zpad) = 50 ohm nearest the drawn Cex, and Lg for Im(Zin) = 0, as `kouzin match` solves them. Where no Cex reaches 50 ohm, the Cex of the peak of Re(Zpad) is given with its Lg and a note, and the command exits 1. A re-solved Cex is also given as the side of a square MiM, from the kit's figures per area and per perimeter.
@@ -45,28 +49,31 @@ The command exits 0 when it found a 50 ohm match and its Lg, 1 on a fault (one l
 | gate_source_ff, gate_drain_ff | the gate's wiring to LS and to M1's drain net |
 | cc_parallel_ff | RFIN to the gate, across CC |
 | gate_ohm, source_ohm | the two wiring paths |
+| gate_fingers | M1's finger count in the extraction, to which gate_ohm belongs |
+| rfin_ideal_us, rfin_ideal_ff | admittance at RFIN at the kit's frequency, supply ideal, as conductance and capacitance |
+| rfin_supplied_us, rfin_supplied_ff | the same through the board's supply bondwires |
 
 ## Figures of lna_sky130
 
-`kouzin readback sky130 --netlist NETLIST --write`, on the extraction of pass 0 of the sizing loop, the 40-finger first cut with CDV and RD (Sizing of lna_sky130, Sizing with kouzin size), gives the figures below. They are the parasitics from which `kouzin size` wrote pass 1, the committed block.
+`kouzin readback sky130 --netlist NETLIST --write`, on the extraction of pass 3 of the sizing loop (Sizing of lna_sky130, Sizing with kouzin size), gives the figures below. They are the parasitics from which `kouzin size` wrote pass 4, the committed block.
 
 | Net | To VSS | To VDD | To bypassed nets | Shunt | Diodes |
 |---|---|---|---|---|---|
 | RFIN | 69.07 fF | 11.26 fF | 0.10 fF | 80.43 fF | 82.60 fF |
-| LS | 64.84 fF | 16.78 fF | 4.51 fF | 86.13 fF | 82.60 fF |
-| gate | 19.22 fF | 0.21 fF | 13.69 fF | 33.13 fF | |
+| LS | 63.57 fF | 16.25 fF | 3.80 fF | 83.62 fF | 82.60 fF |
+| gate | 17.49 fF | 0.21 fF | 11.30 fF | 29.01 fF | |
 
-The gate couples 9.98 fF to LS and 5.71 fF to M1's drain, and RFIN couples 91.09 fF to the gate across CC. Of the about 170 fF that the extraction adds at RFIN in the sizing record (Sizing of lna_sky130, Retune on the extracted cell), 91 fF lies across CC and is not shunt. Left out are LS to M1's drain (37.55 fF), LS to RFOUT (15.50 fF) and the gate to RFOUT (3.17 fF), and couplings under 0.05 fF. The wiring resistance is 12.462 ohm at the gate and 1.052 ohm at the source.
+The gate couples 8.69 fF to LS and 4.75 fF to M1's drain, and RFIN couples 91.09 fF to the gate across CC. Of the about 170 fF that the extraction adds at RFIN in the sizing record (Sizing of lna_sky130, Retune on the extracted cell), 91 fF lies across CC and is not shunt. Left out are LS to M1's drain (30.0 fF), LS to RFOUT (12.4 fF) and the gate to RFOUT (2.85 fF), and couplings under 0.05 fF. The wiring resistance is 15.183 ohm at the gate and 1.294 ohm at the source, for 32 fingers.
 
-M1 sits at Vgs 0.787 V and Vds 0.575 V and carries 2.443 mA, which gives gm 32.45 mS and, with the gate's wiring, Cgs 164.2 fF, Cgd 54.9 fF and Cgb 74.1 fF. Cp is 163.0 fF and the source node 168.7 fF.
+M1 sits at Vgs 0.801 V and Vds 0.610 V and carries 2.401 mA, which gives gm 29.90 mS and, with the gate's wiring, Cgs 133.3 fF, Cgd 44.1 fF and Cgb 61.5 fF. Cp is 163.0 fF and the source node 166.2 fF. The admittance at RFIN is 1200.2 uS and 384.4 fF with the supply ideal, and 936.8 uS and 398.6 fF through the supply wires.
 
 | Point | Cex | Lg | Re(Zpad) | Im(Zin) | S11 |
 |---|---|---|---|---|---|
-| drawn | 3 by 3 um, 19.84 fF | 9.200 nH | 29.70 ohm | -14.23 ohm | -12.13 dB |
-| drawn Cex, Lg re-solved | 3 by 3 um, 19.84 fF | 10.144 nH | 29.70 ohm | 0 | -14.93 dB |
-| peak of Re(Zpad) | 10.08 by 10.08 um, 209.12 fF | 7.771 nH | 31.88 ohm | 0 | -15.62 dB |
+| drawn | 3.04 by 3.04 um, 20.35 fF | 11.000 nH | 35.63 ohm | -6.76 ohm | -18.29 dB |
+| drawn Cex, Lg re-solved | 3.04 by 3.04 um, 20.35 fF | 11.449 nH | 35.63 ohm | 0 | -20.51 dB |
+| peak of Re(Zpad) | 10.91 by 10.91 um, 244.53 fF | 8.100 nH | 40.19 ohm | 0 | -24.31 dB |
 
-No Cex brings Re(Zpad) to 50 ohm: the network's peak is 31.88 ohm, so the command exits 1. S11 includes the loss of Lg at the board's Q of 30, which adds about 5 ohm to Re(Zin).
+No Cex brings Re(Zpad) to 50 ohm: the network's peak is 40.19 ohm, so the command exits 1. S11 includes the loss of Lg at the board's Q of 30, which adds about 5 ohm to Re(Zin). The re-solve leaves the supply wires out. With them the pad's real part falls by about a quarter, which is why the signoff run reads S11 of -11.28 dB at tt where this table reads -18.29 dB.
 
 ## Checks
 
@@ -74,4 +81,4 @@ No Cex brings Re(Zpad) to 50 ohm: the network's peak is 31.88 ohm, so the comman
 
 ## Limits
 
-The readback is a small-signal picture at tt and 27 C. It leaves out what the network cannot place: the couplings of LS to M1's drain and to RFOUT, and of the gate to RFOUT. Magic lumps M1's channel poly at mid-channel, so the gate resistance is about twice its physical value ([Gate resistance of M1](gate-resistance.md), Figures). The bondwires' own capacitance and the supply wires of the rf bench are not in the network, and the exact network's peak of Re(Zin) still misses the zin bench's (the open row zin-peak). On pass 0 the Lg re-solved at the drawn Cex, 10.14 nH, lay about 1 nH above the 9.2 nH that the retune on the signoff bench had chosen.
+The readback is a small-signal picture at tt and 27 C. It leaves out what the network cannot place: the couplings of LS to M1's drain and to RFOUT, and of the gate to RFOUT. Magic lumps M1's channel poly at mid-channel, so the gate resistance is about twice its physical value ([Gate resistance of M1](gate-resistance.md), Figures). The bondwires' own capacitance is not in the network, and the supply wires enter only through the admittance at RFIN read at tt, and the exact network's peak of Re(Zin) still misses the zin bench's (the open row zin-peak). On pass 0 the Lg re-solved at the drawn Cex, 10.14 nH, lay about 1 nH above the 9.2 nH that the retune on the signoff bench had chosen.

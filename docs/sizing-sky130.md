@@ -4,7 +4,7 @@
 
 ## Circuit
 
-M1 (input) and M2 (cascode) are 40 fingers of 5 um by 0.15 um each, stacked in one diffusion. The gate of M1 is coupled from RFIN through a 2 pF MiM (CC) and biased from a replica of one M1 finger (MR) through RG. RFIN itself is held at VSS by RP. The ESD network is a diode to VSS and a diode to VDD at RFIN, and the same pair at LS. Cex sits between the gate and LS. RL is a poly resistor from VDD to RFOUT. The bias cell is a constant-gm beta multiplier referenced to nfet_01v8, M1's own type, with its resistor RB in the source of the wide nmos MN2, a start-up path (MS1 to MS3), and MiM decoupling on the M1 bias node and on the cascode gate. CDV decouples VDD to VSS through the damping resistor RD.
+M1 (input) and M2 (cascode) are 32 fingers of 5 um by 0.15 um each, stacked in one diffusion. The gate of M1 is coupled from RFIN through a 2 pF MiM (CC) and biased from a replica of one M1 finger (MR) through RG. RFIN itself is held at VSS by RP. The ESD network is a diode to VSS and a diode to VDD at RFIN, and the same pair at LS. Cex sits between the gate and LS. RL is a poly resistor from VDD to RFOUT. The bias cell is a constant-gm beta multiplier referenced to nfet_01v8, M1's own type, with its resistor RB in the source of the wide nmos MN2, a start-up path (MS1 to MS3), and MiM decoupling on the M1 bias node and on the cascode gate. CDV decouples VDD to VSS through the damping resistor RD.
 
 | Port | Net in the schematic | DC level at tt |
 |---|---|---|
@@ -22,39 +22,55 @@ Three choices differ from the plan's first sketch, each for a reason found in si
 
 ## Sizing with kouzin size
 
-`kouzin size sky130` searches M1's current density (6 to 40 uA/um) and finger count (16 to 80) together with Ls (one 1 mm wire and longer, 1 to 2 nH) and Cex (20 to 420 fF) on the exact network, with the extracted shunt capacitance, diodes and wiring resistance of `sizes/sky130.parasitics`. It keeps the supply current at every locked point at 4.5 mA or less and the worst S11 at -11 dB or less, and takes the design of greatest least S21. M1's current at each point is the tt current times the bias cell's own ratio there, and its small-signal figures come from the device swept at that point's process and temperature. Lg is the E12 board part nearest the value that cancels Im(Zin) at tt, plus the input wire, and no part above the 15 nH that the board model states. RL sets 0.6 V of drop at the greatest current at 1.62 V. RB's width sets the cell's current at tt for the chosen density. The search runs twice, the second time with the bias ratios of the RB it chose. It writes the sizes file, prints the prediction at every point and writes it as JSON with `--json`. Two runs give the same bytes, and signoff's rebuilt check holds the committed file to a copy that `make` writes under `build/rebuilt`.
+`kouzin size sky130` searches M1's current density (6 to 40 uA/um) and finger count (16 to 80) together with Ls (one 1 mm wire and longer, 1 to 2 nH) and Cex (20 to 420 fF) on the exact network, with the extracted shunt capacitance, diodes and wiring resistance of `sizes/sky130.parasitics`. It keeps the supply current at every locked point at 4.5 mA or less and the worst S11 at -11 dB or less, and takes the design of greatest least S21. Lg is the E12 board part nearest the value that cancels Im(Zin) at tt, plus the input wire, and no part above the 15 nH that the board model states. RL sets 0.6 V of drop at the greatest current at 1.62 V. RB's width sets the cell's current at tt for the chosen density.
 
-The loop of size, draw, extract and read back ran these passes. Each signoff column is `signoff run signoff/lna_sky130.toml` on that pass's layout, with wiring resistance and the supply bondwires.
+The search runs in two rounds. The first takes every point's current as the tt current times the bias cell's own ratio there, with M1 swept at half the supply. The second writes the first round's sizes to a trial file, runs the operating point of the block's schematic on the rf bench's supply wires at every locked point, and searches again with M1's current, the supply current and M1's drain voltage from those runs, M1 swept at its own drain voltage at each point. The network also carries these figures:
+
+| Figure | Where it comes from |
+|---|---|
+| M1's body transconductance | the device sweep, with the body at VSS |
+| the cascode's output conductance | divides the current that M2 passes to the load by 1 + gds (RL \|\| 50 ohm) |
+| the gate resistance | the read-back gate path scaled by the drawn finger count over the candidate's, because the parallel channel poly rules it |
+| the supply's admittance at RFIN | the difference of the extraction's pad admittance with and without the board's supply wires, from `kouzin readback` |
+
+The supply wires lift VSS with the block's own return current, and through M1's body, the diodes, the cascode's decoupling, CDV and the wiring capacitance that lifted VSS feeds the pad. On the pass 3 extraction at tt the pad admittance falls from 1200 to 937 uS with the wires and gains 14 fF. On pass 1 the wires took Re(Zpad) from 30.5 to 21.0 ohm at tt and 27 C. The pad admittance is read at tt only and held at every point.
+
+It writes the sizes file, prints the prediction at every point and writes it as JSON with `--json`. Two runs give the same bytes, and signoff's rebuilt check holds the committed file to a copy that `make` writes under `build/rebuilt`.
+
+The loop of size, draw, extract and read back ran these passes. Each signoff column is `signoff run signoff/lna_sky130.toml` on that pass's layout, with wiring resistance and the supply bondwires. Passes 0 to 2 were sized before the second round, the body, the cascode's conductance, the finger scaling and the supply's admittance were in the network.
 
 | Pass | Parasitics from | M1 | Lg, Cex, Ls | RL, RB | S11 worst | S21 least | s21_mc least | idd greatest | NF worst |
 |---|---|---|---|---|---|---|---|---|---|
 | 0 | none, the repaired first cut | 40 x 5 um, 12.5 uA/um | 9.2 nH, 3 um, 1 nH | 197 ohm, 1.15 by 2 um | -8.49 dB | 9.18 dB | 9.80 dB | 4.52 mA | 2.91 dB |
 | 1 | readback of pass 0 | 28 x 5 um, 18 uA/um | 11 nH, 3.04 um, 1 nH | 166 ohm, 1.55 by 2 um | -8.35 dB | 9.75 dB | 10.42 dB | 4.83 mA | 2.86 dB |
 | 2 | readback of pass 1 | 20 x 5 um, 22 uA/um | 13 nH, 3.04 um, 1 nH | 191 ohm, 1.81 by 2 um | not drawn | | | | |
+| 3 | readback of pass 1, with the pad admittance | 32 x 5 um, 15 uA/um | 11 nH, 3.04 um, 1.3 nH | 195 ohm, 1.34 by 2 um | -8.99 dB | 8.42 dB | 8.96 dB | 4.49 mA | 3.16 dB |
+| 4 | readback of pass 3 | 32 x 5 um, 15 uA/um | 11 nH, 3.04 um, 1.3 nH | 199 ohm, 1.34 by 2 um | -9.34 dB | 8.70 dB | 9.32 dB | 4.48 mA | 3.03 dB |
 
-Pass 1 is the committed block. Pass 2 was computed and not drawn, because the loop does not settle yet: readback reports the gate resistance of the drawn finger count (12.5 ohm for 40 fingers, 17.2 ohm for 28), and the search takes it as fixed while it changes the count, so each pass moves to fewer fingers. The gate path less the channel poly that Magic lumps is 2.8 ohm and the source path 1.48 ohm in the pass 1 extraction (`python -m kouzin.wiring`).
+Pass 4 is the committed block. From pass 3 to pass 4 only RL moved, by 2%, so the loop has settled. Pass 2 moved to fewer fingers because the gate resistance was then held at the drawn count's figure. On pass 4 the worst S11 sits at ss_lv (-9.80, -9.70 and -9.34 dB at -40, 27 and 125 C, every other point at -10.5 dB or below) and the least S21 at ss_lv and -40 C. The gate path is 15.18 ohm and the source path 1.29 ohm on the pass 3 extraction. The S21 spread is 2.18 dB.
 
-Prediction against extraction, pass 1. The predicted columns are `kouzin size sky130`. The signoff column is the signoff run of pass 1. The column without supply wires is `.venv/bin/python docs/calc/retune_supply_wires.py RF --cex 3.04 --lg 11 --ideal-supply --points` on a copy of that run's rf folder, the same decks with VDD and VSS ideal. The predicted NF is that of M1 alone from its noise parameters with the source seen from its gate, not of the block.
+Prediction against extraction, pass 4. The predicted column is `kouzin size sky130` as committed, the extracted column the signoff run of pass 4.
 
-| Point | Figure | Predicted | Extracted, no supply wires | Extracted, signoff |
-|---|---|---|---|---|
-| tt, 27 C | S11 | -14.09 dB | -14.17 dB | -9.48 dB |
-| tt, 27 C | S21 | 11.16 dB | 10.21 dB | 10.88 dB |
-| tt, 27 C | NF | 0.47 dB (M1 alone) | | 2.02 dB |
-| tt, 27 C | supply current | 2.87 mA | 2.96 mA | 2.96 mA |
-| ss_lv, 125 C, worst S11 | S11 | -13.21 dB | -11.92 dB | -8.35 dB |
-| ff_lv, 125 C, least S21 | S21 | 11.20 dB | 9.05 dB | 9.75 dB |
-| ff_hv, 125 C | supply current | 4.37 mA | | 4.83 mA |
+| Point | Figure | Predicted | Extracted, signoff |
+|---|---|---|---|
+| tt, 27 C | S11 | -12.46 dB | -11.28 dB |
+| tt, 27 C | S21 | 10.72 dB | 9.80 dB |
+| tt, 27 C | supply current | 2.76 mA | 2.74 mA |
+| ss_lv, 125 C, worst S11 | S11 | -11.91 dB | -9.34 dB |
+| ss_lv, -40 C, least S21 | S21 | 9.71 dB | 8.70 dB |
+| ff_lv, 125 C | S21 | 9.89 dB | 8.87 dB |
+| ff_hv, 125 C, greatest current | supply current | 4.44 mA | 4.48 mA |
 
-Without the supply wires the exact network holds S11 within 1.3 dB and reads S21 1.0 to 2.2 dB high. The supply wires cost about 4 dB of S11 and add up to 0.7 dB of S21, because the block's RF return through the VSS wire moves M1's body, the VSS side of the diodes at RFIN and LS and the cascode's decoupling. The exact network has no VSS node, so `kouzin size` cannot yet trade for it.
+The supply current now holds within 4% at every point. S21 reads 0.9 to 1.2 dB high at every point, and S11 0.1 to 0.5 dB low at ff, 0.8 to 1.5 dB at tt and 1.6 to 2.6 dB at ss_lv. At tt and 27 C on pass 1, with the supply ideal, the extraction and the network agreed on M1's gate-source voltage within 0.2% (1.603 and 1.605 V for one volt of source EMF) and the network read the output 8% high (1.748 against 1.620 V), so the gain is lost between M1's drain and the load. At that point the cascode's gate moved 0.163 V against 1.416 V on M1's drain, because its 1.8 pF decoupling is 37 ohm at 2.4 GHz. The network holds that gate at AC ground. The predicted NF of `kouzin size` is that of M1 alone from its noise parameters with the source seen from its gate, 0.34 dB at tt, not of the block.
 
-Three attempts at S11 and S21 together, each on the extracted decks:
+Four attempts at S11 and S21 together, each on extracted decks with wiring resistance and the supply wires:
 
 1. Lg, Cex and Ls retuned on pass 0 and on pass 1. `.venv/bin/python docs/calc/retune_supply_wires.py RF --cex 3.04,5 --lg 10,11,12 --ls 1,1.3` on a copy of the pass 1 signoff run's rf folder: with one 1 mm wire for Ls the worst S11 stays above -8.3 dB for every Lg and Cex, and at Ls 1.3 nH, Lg 11 nH, S11 reaches -10.22 dB while the least S21 falls to 8.87 dB.
 2. Pass 1 of `kouzin size`, a narrower M1 at higher density with a longer Lg: S21 least from 9.18 to 9.75 dB and s21_mc met, S11 no better.
-3. Pass 2 of `kouzin size`, computed above, narrower again. It was not drawn, for the reason above.
+3. Pass 3, sized with the supply wires in the network: S11 from -8.35 to -8.99 dB at worst, with 3 of 21 points above -10 dB, and the least S21 down to 8.42 dB.
+4. Pass 4, the same loop once more: -9.34 dB and 8.70 dB.
 
-S11 and S21 both need more gain at the same match, that is more current at the cold slow point without more at the hot fast one (the bias spread, DR-12), or a sizing that models the VSS wire.
+With the supply wires no design on the grids reaches S11 of -11 dB at every point in the network with S21 above 9.71 dB at ss_lv and -40 C, and the extraction reads about 1 dB less. The match needs a longer Ls, which costs gain where M1 draws least, at ss_lv and -40 C (1.74 mA of supply current against 4.48 mA at ff_hv and 125 C). Both rows need more current at the cold slow point without more at the hot fast one, that is a smaller bias spread (below), or a supply with less inductance than one wire each. The best figures so far are S11 of -9.34 dB (pass 4) and S21 of 9.75 dB (pass 1), not at once.
 
 ### Bias cell over every combination
 
@@ -64,9 +80,10 @@ S11 and S21 both need more gain at the same match, that is more current at the c
 |---|---|---|---|---|
 | first cut, 40 fingers | 4.66 mA, ss, low passives, 1.98 V, 125 C | 25.2 mS, ff, high passives, 1.62 V, 125 C | 1.635 | 2.82 |
 | pass 1, 28 fingers | 4.97 mA, ss, low passives, 1.98 V, 125 C | 22.8 mS, ff, high passives, 1.62 V, 125 C | 1.754 | 2.68 |
+| pass 4, 32 fingers | 4.61 mA, ss, low passives, 1.98 V, 125 C | 23.0 mS, ff, high passives, 1.62 V, 125 C | 1.684 | 2.72 |
 | replica core, not drawn | 3.87 mA, ff_hv, 125 C | 23.8 mS, ss_lv, -40 C | 1.370 | |
 
-Both crossings lie beyond the locked corners on the schematic. `signoff/lna_sky130.toml` carries the current crossing as a corner of its own, where the extracted block draws 4.76 mA at 125 C against 4.83 mA at ff_hv. The gm crossing, run once as a corner of the same signoff run, gave S21 of 9.15 dB at 125 C and an S21 spread of 3.02 dB against the goal of 3, so it stays out as `open:corner-least-gm` until the spread comes down. The spread splits into the passives (1.32, mostly RB's own sheet resistance), the supply (1.22, because MP3, which feeds the cascode bias, leaves saturation at the low supply and M1 and MR sit at different drain voltages), process (1.20) and temperature (1.10). At 1.62 V, ss and -40 C every device but MP3 keeps at least 0.3 V over its saturation voltage. The replica core, a cascoded reference of M1's own fingers (`tests/cases/bias_replica_core.spice`, its figures from `python -m kouzin.bias sky130 --sizes tests/cases/bias_replica_core.spice --netlist tests/cases/bias_replica_core.raw.spice`), takes the supply out of the spread, but no cell reached the aim of 1.3 because RB alone moves 1.31 times over the passives.
+Both crossings lie beyond the locked corners on the schematic. `signoff/lna_sky130.toml` carries the current crossing as a corner of its own, where the extracted block of pass 4 draws 4.41 mA at 125 C against 4.48 mA at ff_hv (4.76 and 4.83 mA on pass 1). The gm crossing, run once as a corner of the pass 1 signoff run, gave S21 of 9.15 dB at 125 C and an S21 spread of 3.02 dB against the goal of 3, so it stays out as `open:corner-least-gm` until the spread comes down. The spread splits into the passives (1.32, mostly RB's own sheet resistance), the supply (1.22, because MP3, which feeds the cascode bias, leaves saturation at the low supply and M1 and MR sit at different drain voltages), process (1.20) and temperature (1.10). At 1.62 V, ss and -40 C every device but MP3 keeps at least 0.3 V over its saturation voltage. The replica core, a cascoded reference of M1's own fingers (`tests/cases/bias_replica_core.spice`, its figures from `python -m kouzin.bias sky130 --sizes tests/cases/bias_replica_core.spice --netlist tests/cases/bias_replica_core.raw.spice`), takes the supply out of the spread, but no cell reached the aim of 1.3 because RB alone moves 1.31 times over the passives.
 
 ## First cut, numbers and their runs
 
