@@ -17,6 +17,22 @@ def rect(x0, y0, x1, y1):
     return db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
+def has_local_interconnect(kit):
+    """sky130 lands licon on li and joins li to met1 through mcon; on a kit without li, licon lands on met1."""
+    return "li" in kit.layers
+
+
+def implant(canvas, kind, area, in_well=False):
+    """The implant of an n (kind 'n') or p diffusion over area, grown by the kit's enclosure. A kit that makes
+    one implant wherever the other is missing draws nothing for it."""
+    kit = canvas.kit
+    layer = "nimplant" if kind == "n" else "pimplant"
+    if layer not in kit.layers:
+        return None
+    enclosure = kit.implant_enclosure_in_well if in_well else kit.implant_enclosure
+    return canvas.box(layer, area.enlarged(enclosure, enclosure))
+
+
 class Canvas:
     """One cell, drawn in um on the kit's grid, with its named pins."""
 
@@ -66,6 +82,11 @@ class Canvas:
         """The metals from bottom to top over area, joined by full arrays of cuts. counts, a dict, gets the
         number of cuts of each layer."""
         names = self.kit.metals[self.kit.metals.index(bottom):self.kit.metals.index(top) + 1]
+        if not names:
+            raise ValueError(f"a stack from {bottom} up to {top} goes down")
+        for name in names:
+            if min(area.width(), area.height()) < self.kit.metal_width[name] - 1e-9:
+                raise ValueError(f"{name} over {area} is under its least width {self.kit.metal_width[name]}")
         for name in names:
             self.box(name, area)
         for lower in names[:-1]:
@@ -120,18 +141,24 @@ def guard_ring(canvas, kind, inner):
     """A closed tap ring around inner, kind 'substrate' (p tap) or 'nwell' (n tap over a well that fills it).
     Returns its met1: the whole ring and each side."""
     kit = canvas.kit
-    width = kit.licon + 2 * kit.licon_in_tap_end
+    end = kit.licon_in_tap_end
+    width = kit.licon + 2 * end
     inner = db.DBox(canvas.snap_down(inner.left), canvas.snap_down(inner.bottom), canvas.snap_up(inner.right), canvas.snap_up(inner.top))
     outer = inner.enlarged(width, width)
     sides = ring_sides(inner, outer)
-    for side in sides:
-        for layer in ("tap", "li", "met1"):
+    # the left and right rows stop short of the bottom and top rows by the licon space
+    along = max(end, kit.licon_space - end)
+    metals = kit.metals[:kit.metals.index("met1") + 1]
+    for index, side in enumerate(sides):
+        for layer in ("tap", *metals):
             canvas.box(layer, side)
-        canvas.cuts("licon", side.enlarged(-kit.licon_in_tap_end, -kit.licon_in_tap_end))
-        canvas.cuts("mcon", side.enlarged(-kit.licon_in_tap_end, -kit.licon_in_tap_end))
-    implant = "pimplant" if kind == "substrate" else "nimplant"
-    implant_ring(canvas, implant, inner.enlarged(-kit.implant_enclosure, -kit.implant_enclosure),
-                 outer.enlarged(kit.implant_enclosure, kit.implant_enclosure))
+        canvas.cuts("licon", side.enlarged(-end, -end if index < 2 else -along))
+        if has_local_interconnect(kit):
+            canvas.cuts("mcon", side.enlarged(-end, -end))
+    layer = "pimplant" if kind == "substrate" else "nimplant"
+    if layer in kit.layers:
+        implant_ring(canvas, layer, inner.enlarged(-kit.implant_enclosure, -kit.implant_enclosure),
+                     outer.enlarged(kit.implant_enclosure, kit.implant_enclosure))
     if kind == "nwell":
         canvas.box("nwell", outer.enlarged(kit.nwell_past_ntap, kit.nwell_past_ntap))
     names = ["ring_bottom", "ring_top", "ring_left", "ring_right"]
@@ -157,7 +184,8 @@ def strip_sides(area, perimeter):
 
 
 def diode_strip(layout, kit, name, kind, area, perimeter, top):
-    """diode_pw2nd_05v5 (kind 'n') or diode_pd2nw_05v5 (kind 'p'): one contacted strip, metal up to top over it."""
+    """diode_pw2nd_05v5 or dantenna (kind 'n'), diode_pd2nw_05v5 or dpantenna (kind 'p'): one contacted strip,
+    metal up to top over it. The p strip sits in the well of its ring."""
     canvas = Canvas(layout, kit, name)
     width, length = strip_sides(area, perimeter)
     width, length = canvas.snap(width), canvas.snap(length)
@@ -166,52 +194,66 @@ def diode_strip(layout, kit, name, kind, area, perimeter, top):
     strip = rect(0, 0, width, length)
     canvas.box("diff", strip)
     canvas.box("diode", strip)
-    canvas.box("nimplant" if kind == "n" else "pimplant", strip.enlarged(kit.implant_enclosure, kit.implant_enclosure))
+    implant(canvas, kind, strip, in_well=kind == "p")
     canvas.cuts("licon", strip.enlarged(-kit.licon_in_diff_end, -kit.licon_in_diff_end))
-    canvas.stack(strip, "li", top)
+    canvas.stack(strip, kit.metals[0], top)
     canvas.pins["strip"] = Pin(top, strip)
     return canvas
 
 
 def pad(layout, kit, name, size, neck_width, neck_height, neck_y):
-    """A met5 pad with its opening, and a neck to its right, centred at neck_y, that drops to met4 beside the pad."""
+    """A pad on the top metal alone with its opening, and a neck to its right, centred at neck_y, that drops to
+    the metal below beside the pad. A kit that marks its pads (dfpad) gets the mark over the pad's metal, and then
+    holds the opening and the neck to its pad rules."""
     canvas = Canvas(layout, kit, name)
+    top, below = kit.metals[-1], kit.metals[-2]
     plate = rect(0, 0, size, size)
-    canvas.box("met5", plate)
-    canvas.box("pad", plate.enlarged(-kit.pad_met5_past_opening, -kit.pad_met5_past_opening))
+    canvas.box(top, plate)
+    opening = canvas.box("pad", plate.enlarged(-kit.pad_metal_past_opening, -kit.pad_metal_past_opening))
+    if "dfpad" in kit.layers:
+        if opening.width() < kit.pad_opening - 1e-9:
+            raise ValueError(f"{name}: the opening of a {size} um pad is under {kit.pad_opening} um")
+        if neck_width < kit.pad_exit - 1e-9:
+            raise ValueError(f"{name}: a neck of {neck_width} um leaves the pad by less than {kit.pad_exit} um")
+        canvas.box("dfpad", plate)
     tab = rect(size, neck_y - neck_height / 2, size + neck_width, neck_y + neck_height / 2)
-    canvas.box("met5", tab)
-    canvas.stack(tab, "met4", "met5")
-    canvas.pins["pad"] = Pin("met5", plate)
-    canvas.pins["neck"] = Pin("met4", tab)
+    canvas.box(top, tab)
+    canvas.stack(tab, below, top)
+    canvas.pins["pad"] = Pin(top, plate)
+    canvas.pins["neck"] = Pin(below, tab)
     return canvas
 
 
 def mim(layout, kit, name, width, length, margin=0.5):
-    """cap_mim_m3_1: capm width by length on a met3 bottom plate, met4 top plate through via3."""
+    """cap_mim_m3_1 or cap_cmim: capm width by length on its bottom plate, and a top plate as large as the capm
+    joined to it by the kit's cut over the capm."""
     canvas = Canvas(layout, kit, name)
-    if min(width, length) < kit.capm_width:
-        raise ValueError(f"{name}: capm {width} x {length} is under {kit.capm_width}")
+    bottom, top = kit.capm_plates
+    least = max(kit.capm_width, kit.metal_width[top])
+    if min(width, length) < least:
+        raise ValueError(f"{name}: capm {width} x {length} is under {least}")
     capm = rect(0, 0, width, length)
     canvas.box("capm", capm)
-    plate = canvas.box("met3", capm.enlarged(max(margin, kit.met3_past_capm), max(margin, kit.met3_past_capm)))
-    inset = kit.capm_past_via3
-    size, space = kit.cut_rules["via3"][:2]
-    canvas.cuts("via3", capm.enlarged(-inset, -inset), size, space)
-    canvas.box("met4", capm)
-    canvas.pins["top"] = Pin("met4", capm)
-    canvas.pins["bottom"] = Pin("met3", plate)
+    plate = canvas.box(bottom, capm.enlarged(max(margin, kit.plate_past_capm), max(margin, kit.plate_past_capm)))
+    size, space, _, above = kit.cut_rules[kit.capm_via]
+    inset = max(kit.capm_past_via, above)
+    canvas.cuts(kit.capm_via, capm.enlarged(-inset, -inset), size, space)
+    canvas.box(top, capm)
+    canvas.pins["top"] = Pin(top, capm)
+    canvas.pins["bottom"] = Pin(bottom, plate)
     return canvas
 
 
 def poly_resistor(layout, kit, name, width, length):
-    """res_high_po: body marker width by length along y, a contact head at each end, met1 on the heads.
+    """res_high_po or rppd: body marker width by length along y, a contact head at each end, met1 on the heads.
     Magic reports the marker's length as l."""
     canvas = Canvas(layout, kit, name)
     if width < kit.resistor_width:
         raise ValueError(f"{name}: width {width} is under {kit.resistor_width}")
     if length < kit.resistor_length:
         raise ValueError(f"{name}: length {length} is under {kit.resistor_length}")
+    if kit.resistor_model == "rppd":
+        return rppd(canvas, width, length)
     body = rect(0, 0, width, length)
     head = kit.resistor_head
     poly = rect(0, -head, width, length + head)
@@ -232,6 +274,27 @@ def poly_resistor(layout, kit, name, width, length):
         canvas.box("li", heads)
         inset = kit.cut_rules["mcon"][3]
         canvas.cuts("mcon", heads.enlarged(-inset, -inset))
+        canvas.box("met1", heads)
+        canvas.pins[end] = Pin("met1", heads)
+    return canvas
+
+
+def rppd(canvas, width, length):
+    """The body is GatPoly under SalBlock, EXTBlock and pSD; each head holds one row of contacts, which must lie
+    at exactly the SalBlock's distance."""
+    kit = canvas.kit
+    head = kit.salblock_to_licon + kit.licon + kit.licon_in_poly
+    body = rect(0, 0, width, length)
+    poly = rect(0, -head, width, length + head)
+    canvas.box("poly", poly)
+    canvas.box("poly_resistor", body)
+    canvas.box("salblock", body.enlarged(kit.salblock_past_poly, 0))
+    canvas.box("pimplant", poly.enlarged(kit.resistor_pimplant_past_poly, kit.resistor_pimplant_past_poly))
+    canvas.box("extblock", poly.enlarged(kit.extblock_past_poly, kit.extblock_past_poly))
+    near, far = kit.salblock_to_licon, kit.salblock_to_licon + kit.licon
+    for end, heads, row in (("bottom", rect(0, -head, width, 0), (-far, -near)),
+                            ("top", rect(0, length, width, length + head), (length + near, length + far))):
+        canvas.cuts("licon", rect(kit.licon_in_poly, row[0], width - kit.licon_in_poly, row[1]))
         canvas.box("met1", heads)
         canvas.pins[end] = Pin("met1", heads)
     return canvas
@@ -264,14 +327,18 @@ def stack_pieces(canvas, area, bottom, top, piece=2.0, gap=1.0):
 def _gate_row(canvas, fingers, pieces, edge, direction, distance, depth=1, start=None, drawn=None):
     """One row of gate contacts beside a diffusion edge: fingers reach the row, pieces join them in it.
     direction is +1 above the edge, -1 below. The row is depth contacts deep, and its pieces begin start from the
-    edge (by default at their contacts). Returns the y spans of the met1 strap and of the npc, and the x span of
-    the poly. drawn, a list, gets each piece as its x span and its licon and mcon counts."""
+    edge (by default at their contacts). Returns the y spans of the met1 strap and of the npc (None on a kit
+    without npc), and the x span of the poly. drawn, a list, gets each piece as its x span and its counts of
+    licon, and of mcon where the kit has li."""
     kit = canvas.kit
+    local = has_local_interconnect(kit)
     contact = (distance, distance + depth * kit.licon + (depth - 1) * kit.licon_space)
     poly = (contact[0] - kit.licon_in_poly if start is None else start, contact[1] + kit.licon_in_poly)
-    # mcon is pitched wider than licon, so a deeper row lands its mcon on a little more li
-    mcon_size, mcon_space = kit.cut_rules["mcon"][:2]
-    grow = max(0.0, (depth * mcon_size + (depth - 1) * mcon_space - (contact[1] - contact[0])) / 2)
+    grow = 0.0
+    if local:
+        # mcon is pitched wider than licon, so a deeper row lands its mcon on a little more li
+        mcon_size, mcon_space = kit.cut_rules["mcon"][:2]
+        grow = max(0.0, (depth * mcon_size + (depth - 1) * mcon_space - (contact[1] - contact[0])) / 2)
 
     def span(low, high):
         return tuple(sorted((edge + direction * low, edge + direction * high)))
@@ -288,20 +355,22 @@ def _gate_row(canvas, fingers, pieces, edge, direction, distance, depth=1, start
         canvas.box("poly", rect(x0, poly_y[0], x1, poly_y[1]))
         reach = [min(reach[0], x0), max(reach[1], x1)]
         inside = rect(x0 + kit.licon_in_poly_end, contact_y[0], x1 - kit.licon_in_poly_end, contact_y[1])
-        licon = canvas.cuts("licon", inside)
-        landing = inside.enlarged(0, grow)
-        canvas.box("li", landing.enlarged(kit.li_past_licon, 0))
-        mcon = canvas.cuts("mcon", landing)
+        piece = {"span": (x0, x1), "licon": canvas.cuts("licon", inside)}
+        if local:
+            landing = inside.enlarged(0, grow)
+            canvas.box("li", landing.enlarged(kit.li_past_licon, 0))
+            piece["mcon"] = canvas.cuts("mcon", landing)
         if drawn is not None:
-            drawn.append({"span": (x0, x1), "licon": licon, "mcon": mcon})
-    return (span(contact[0] - grow - 0.03, contact[1] + grow + 0.03),
-            span(contact[0] - kit.npc_past_licon, contact[1] + kit.npc_past_licon), reach)
+            drawn.append(piece)
+    npc = span(contact[0] - kit.npc_past_licon, contact[1] + kit.npc_past_licon) if "npc" in kit.layers else None
+    return span(contact[0] - grow - 0.03, contact[1] + grow + 0.03), npc, reach
 
 
 def gate_distances(kit, depth=1):
     """Distances from the diffusion edge to the contacts of the near and the far gate row, for a near row depth
-    contacts deep."""
-    near = max(kit.poly_licon_to_diff, kit.poly_licon_to_pdiff) + 0.03
+    contacts deep. The row's met1 starts 0.03 short of its contacts, and keeps the metal space from column metal
+    that reaches the diffusion edge."""
+    near = max(kit.poly_licon_to_diff, kit.poly_licon_to_pdiff, kit.metal_space) + 0.03
     far = near + depth * kit.licon + (depth - 1) * kit.licon_space + 2 * kit.licon_in_poly + kit.poly_space
     return round(near, 4), round(far, 4)
 
@@ -361,7 +430,7 @@ def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacte
     width = canvas.snap(x)
     diff = rect(0, 0, width, finger_width)
     canvas.box("diff", diff)
-    canvas.box("nimplant", diff.enlarged(kit.implant_enclosure, kit.implant_enclosure))
+    implant(canvas, "n", diff)
     for _, x0, x1 in gates:
         canvas.box("poly", rect(x0, -kit.poly_endcap, x1, finger_width + kit.poly_endcap))
 
@@ -379,11 +448,15 @@ def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacte
     for net, (low, high) in bands.items():
         stack_pieces(canvas, rect(0, low, width, high), "met2", "met2" if net == "C" else "met4")
     metal_width = 0.26
+    local = has_local_interconnect(kit)
+    # without li the contacts land on the column metal, and keep within it
+    inset = kit.licon_in_diff_end if local else margin + kit.met1_past_licon
     for net, x0, x1 in columns:
         middle = (x0 + x1) / 2
-        canvas.cuts("licon", rect(middle - kit.licon / 2, kit.licon_in_diff_end, middle + kit.licon / 2, finger_width - kit.licon_in_diff_end))
-        canvas.box("li", rect(middle - kit.licon / 2, -0.02, middle + kit.licon / 2, finger_width + 0.02))
-        canvas.cuts("mcon", rect(middle - kit.licon / 2, margin + 0.06, middle + kit.licon / 2, finger_width - margin - 0.06))
+        canvas.cuts("licon", rect(middle - kit.licon / 2, inset, middle + kit.licon / 2, finger_width - inset))
+        if local:
+            canvas.box("li", rect(middle - kit.licon / 2, -0.02, middle + kit.licon / 2, finger_width + 0.02))
+            canvas.cuts("mcon", rect(middle - kit.licon / 2, margin + 0.06, middle + kit.licon / 2, finger_width - margin - 0.06))
         canvas.box("met1", rect(middle - metal_width / 2, margin, middle + metal_width / 2, finger_width - margin))
         low, high = bands[net]
         canvas.cuts("via1", rect(middle - via_size / 2, low + via_inset, middle + via_size / 2, high - via_inset))
@@ -393,8 +466,11 @@ def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacte
     second = [(x0, x1) for gate, x0, x1 in gates if gate == "G2"]
     pieces = gate_pieces(kit, gates, "G1")
     near, far = gate_distances(kit, depth=2)
-    left = (-0.4 - 1.0, -0.4)
-    right = (width + 0.4, width + 1.0)
+    # the risers keep the metal space from the end pieces, which reach past the diffusion
+    inner = (min(-0.4, canvas.snap_down(pieces[0][0] - kit.metal_space)),
+             max(width + 0.4, canvas.snap_up(pieces[-1][1] + kit.metal_space)))
+    left = (inner[0] - 1.0, inner[0])
+    right = (inner[1], inner[1] + 0.6)
     riser = (right[1] + 0.3, right[1] + 0.8)
     straps, rows, drawn = {}, {}, {}
     for edge, direction in ((finger_width, 1), (0.0, -1)):
@@ -411,8 +487,9 @@ def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacte
         low, high = edge + direction * spine[0], edge + direction * spine[1]
         straps[direction] = canvas.box("met1", rect(left[0], low, right[1], high))
         canvas.box("met1", rect(far_reach[0], far_metal[0], riser[1], far_metal[1]))
-        reach = (min(near_reach[0], far_reach[0]) - 0.1, max(near_reach[1], far_reach[1]) + 0.1)
-        canvas.box("npc", rect(reach[0], min(near_npc + far_npc), reach[1], max(near_npc + far_npc)))
+        if near_npc:
+            reach = (min(near_reach[0], far_reach[0]) - 0.1, max(near_reach[1], far_reach[1]) + 0.1)
+            canvas.box("npc", rect(reach[0], min(near_npc + far_npc), reach[1], max(near_npc + far_npc)))
         rows[direction] = far_metal
 
     # G1 risers at both ends, G2 riser on the right
@@ -440,8 +517,8 @@ def gate_record(kit, fingers, finger_width, near, depth, straps, drawn, risers):
         for piece in drawn[direction]:
             x0, x1 = piece["span"]
             inside = [index for index, (left, right) in enumerate(fingers) if x0 <= (left + right) / 2 <= x1]
-            pieces.append({"x": round((x0 + x1) / 2, 4), "width": round(x1 - x0, 4), "fingers": inside,
-                           "licon": piece["licon"], "mcon": piece["mcon"]})
+            pieces.append({"x": round((x0 + x1) / 2, 4), "width": round(x1 - x0, 4), "fingers": inside}
+                          | {key: piece[key] for key in ("licon", "mcon") if key in piece})
         rows[name] = {
             "stub": {"layer": "poly", "length": near, "width": round(fingers[0][1] - fingers[0][0], 4)},
             "drop": round(abs(strap.center().y - edge) - near - span / 2, 4),
@@ -474,6 +551,8 @@ def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None
     metal reaches up to spread over the gates beside it. Wells and taps belong to the group."""
     canvas = Canvas(layout, kit, name)
     check_fingers(kit, name, contacted, length)
+    if low_vt and "lvtn" not in kit.layers:
+        raise ValueError(f"{name}: the kit has no lvtn for a low-Vt device")
     if most and finger_width > most + 1e-9:
         parts = math.ceil(finger_width / most - 1e-9)
         finger_width, fingers = canvas.snap(finger_width / parts), fingers * parts
@@ -489,7 +568,12 @@ def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None
     width = canvas.snap(x)
     diff = rect(0, 0, width, finger_width)
     canvas.box("diff", diff)
-    canvas.box("nimplant" if kind == "n" else "pimplant", diff.enlarged(kit.implant_enclosure, kit.implant_enclosure))
+    # a kit may want pSD further past a pfet's gate than past its diffusion (SG13G2's pSD.i)
+    if kind == "p" and hasattr(kit, "pimplant_past_gate"):
+        past = max(kit.implant_enclosure_in_well, kit.pimplant_past_gate)
+        canvas.box("pimplant", diff.enlarged(kit.implant_enclosure_in_well, past))
+    else:
+        implant(canvas, kind, diff, in_well=kind == "p")
     if low_vt:
         canvas.box("lvtn", diff.enlarged(kit.lvtn_past_gate, kit.lvtn_past_gate))
     for x0, x1 in gates:
@@ -498,7 +582,8 @@ def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None
     metal_width, bar = 0.26, 0.5
     via_size, _, _, via_inset = kit.cut_rules["via1"]
     metal_row, npc, reach = _gate_row(canvas, gates, [(gates[0][0], gates[-1][1])], finger_width, 1, gate_distances(kit)[0])
-    canvas.box("npc", rect(reach[0] - 0.1, npc[0], reach[1] + 0.1, npc[1]))
+    if npc:
+        canvas.box("npc", rect(reach[0] - 0.1, npc[0], reach[1] + 0.1, npc[1]))
     source_bar = (-0.3 - bar, -0.3)
     drain_bar = (metal_row[1] + 0.3, metal_row[1] + 0.3 + bar)
     sources, drains = [], []
@@ -508,8 +593,9 @@ def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None
     for index, (net, x0, x1) in enumerate(columns):
         middle = (x0 + x1) / 2
         canvas.cuts("licon", rect(middle - kit.licon / 2, kit.licon_in_diff_end, middle + kit.licon / 2, finger_width - kit.licon_in_diff_end))
-        canvas.box("li", rect(middle - kit.licon / 2, -0.02, middle + kit.licon / 2, finger_width + 0.02))
-        canvas.cuts("mcon", rect(middle - kit.licon / 2, 0.06, middle + kit.licon / 2, finger_width - 0.06))
+        if has_local_interconnect(kit):
+            canvas.box("li", rect(middle - kit.licon / 2, -0.02, middle + kit.licon / 2, finger_width + 0.02))
+            canvas.cuts("mcon", rect(middle - kit.licon / 2, 0.06, middle + kit.licon / 2, finger_width - 0.06))
         column = rect(middle - metal_width / 2, 0, middle + metal_width / 2, finger_width)
         if net == "S":
             column = rect(column.left - spread, column.bottom, column.right + (spread if index < fingers else 0), column.top)

@@ -35,6 +35,9 @@ pin_datatype = 16
 metals = ["li", "met1", "met2", "met3", "met4", "met5"]
 cuts = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
 
+# least width of each metal
+metal_width = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
+
 # cut: size, space, enclosure below, enclosure above
 # the larger two-edge enclosures, taken on every side
 cut_rules = {
@@ -60,6 +63,7 @@ poly_to_diff = 0.075
 poly_endcap = 0.13
 diff_past_gate = 0.25
 implant_enclosure = 0.125
+implant_enclosure_in_well = 0.125
 
 licon = 0.17
 licon_space = 0.17
@@ -82,6 +86,7 @@ lvtn_space = 0.38
 lvtn_to_gate_across = 0.235
 
 # res_high_po
+resistor_model = "res_high_po"
 resistor_width = 0.35
 # the head takes 0.08 um of the marker at each end in Magic, and the rest must be 0.35 um long (P+ poly.1a)
 resistor_length = 0.51
@@ -95,11 +100,13 @@ resistor_pimplant_past_poly = 0.11
 resistor_npc_past_poly = 0.095
 resistor_to_diff = 0.525
 
-# cap_mim_m3_1
+# cap_mim_m3_1: bottom and top plate, and the cut from the capm to the top plate
+capm_plates = ("met3", "met4")
+capm_via = "via3"
 capm_width = 1.0
-met3_past_capm = 0.14
-capm_past_via3 = 0.14
+plate_past_capm = 0.14
+capm_past_via = 0.14
 capm_to_met3 = 1.34
 
 # pad opening inside its met5
-pad_met5_past_opening = 2.0
+pad_metal_past_opening = 2.0

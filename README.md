@@ -29,6 +29,8 @@ The package's own commands run in the venv (`.venv/bin/kouzin`, or `python -m ko
 
 The Makefile builds with two scripts: `python -m kouzin.netlist SIZES RAW -o OUT` puts the sizes into an xschem netlist, and `.venv/bin/python layout/lna.py KIT [--sizes FILE] [--output FILE]` draws the block (by default from `sizes/KIT.spice` into `build/gds/lna_KIT.gds`, without timestamps, so that the same sources give the same bytes). Each writes its file under a temporary name and renames it into place, and stops on a fault with one line on stderr and a non-zero exit.
 
+`.venv/bin/python layout/probe.py [FILE]` draws one of each primitive on SG13G2 (by default into `build/gds/probe_sg13g2.gds`), and `signoff run tests/cases/probe_sg13g2.toml --only drc,lvs,pex` judges it against `tests/cases/probe_sg13g2.spice`; `tests/test_probe.py` runs both in a temporary folder.
+
 KIT is `sky130` or `sg13g2`. `docs/equations.md` gives the figures of both kits.
 
 `kouzin match`, `kouzin ceiling` and `python -m kouzin.zin` also write what they print to a JSON file with `--json FILE`, in SI units named in each key (`cp_f`, `ls_h`, `s21_db`). These files, the characterisation JSON and every ngspice deck and its output go to a temporary name first and are renamed when complete, so a failed run leaves no half-written file. `--density` must lie inside the drain current per width that the kit's sweep covers, and the command prints the sweep's own figure at the chosen Vgs. `--cp` and `--ct` stop at 10 pF, `--ls` at 10 nH, `--current` at 50 mA, `--gm` at 1 S and `--rl` at 100 kohm.
@@ -87,7 +89,7 @@ signoff is the project's sign-off. It builds nothing: it runs the kit's DRC, LVS
 | sizes/ | the sizes of each build (`KIT.spice`, written by `kouzin size` from `KIT.fixed` and `KIT.parasitics`), as `.param` lines: each name set once, each size a positive number without a suffix (um, um2 for areas, nH for `*_nh`, mm for `*_mm`) or an expression of the sizes above it in braces or quotes, finger counts (`*nf`) whole |
 | xschem/ | schematics and symbols |
 | benches/ | ngspice decks for each kit, with the board models |
-| layout/ | klayout.db primitives, kit tables and the top script |
+| layout/ | klayout.db primitives, kit tables, the top script and the SG13G2 probe of the primitives |
 | signoff/ | configurations, copies of the locked limits, the pending list |
 | docs/ | reference notes, the sizing record and the project's review table |
 | tests/ | pytest suite, tests/cases (inputs written here), tests/fixtures (files from elsewhere), tests/faults (patches) |
