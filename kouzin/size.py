@@ -18,28 +18,43 @@ IDD_MARGIN = 0.1
 IDD_LIMIT_A = 5e-3
 NF_LIMIT_DB = 4.0
 
-# search grids
-DENSITIES_A_PER_M = (6.0, 8.0, 10.0, 12.0, 15.0, 18.0, 22.0, 27.0, 33.0, 40.0)
-FINGERS = tuple(range(16, 81, 4))
-LS_NH = tuple(round(1.0 + 0.1 * step, 1) for step in range(11))
-CEX_F = tuple(np.linspace(20e-15, 420e-15, 41))
+# search grids, drawn parts and the bias cell's first guess, for each kit
+# sky130: the op of the zin bench has M1 at 2.49 mA in 40 fingers while MN1 carries 73 uA, and the cell's
+# own branches draw 0.24 mA, so a finger takes 0.85 of the reference current and the cell 3.3 times it
+# sg13g2: the block's cell at tt and 27 C (python -m kouzin.bias sg13g2)
 E12 = (1.0, 1.2, 1.5, 1.8, 2.2, 2.7, 3.3, 3.9, 4.7, 5.6, 6.8, 8.2)
-
-# rl from the headroom at the low supply, as in the sizing record
-HEADROOM_DROP_V = 0.6
-RL_WIDTH_UM = 5.73
-RL_LENGTHS_UM = (1.0, 4.0)
-RB_BISECTION_STEPS = 14
+CEX_F = tuple(np.linspace(20e-15, 420e-15, 41))
 CEX_SIDES_UM = (2.0, 8.0)
 CEX_LEAST_SIDE_UM = 3.0
-RB_START_W_UM = 1.15
-RB_WIDTHS_UM = (0.35, 20.0)
+RB_BISECTION_STEPS = 14
 PASSES = 2
+SETTINGS = {
+    "sky130": {
+        "densities_a_per_m": (6.0, 8.0, 10.0, 12.0, 15.0, 18.0, 22.0, 27.0, 33.0, 40.0),
+        "fingers": tuple(range(16, 81, 4)),
+        "ls_nh": tuple(round(1.0 + 0.1 * step, 1) for step in range(11)),
+        "headroom_drop_v": 0.6,
+        "rl_width_um": 5.73, "rl_lengths_um": (1.0, 4.0),
+        "rb_start_w_um": 1.15, "rb_widths_um": (0.35, 20.0),
+        "mirror_ratio": 0.85, "cell_branches": 3.3,
+    },
+    "sg13g2": {
+        "densities_a_per_m": (10.0, 15.0, 20.0, 27.0, 33.0, 40.0, 50.0, 60.0, 75.0, 90.0, 110.0, 130.0),
+        "fingers": tuple(range(16, 121, 4)),
+        "ls_nh": tuple(round(1.0 + 0.1 * step, 1) for step in range(11)),
+        "headroom_drop_v": 0.35,
+        "rl_width_um": 4.0, "rl_lengths_um": (1.0, 4.0),
+        "rb_start_w_um": 1.0, "rb_widths_um": (0.5, 20.0),
+        "mirror_ratio": 0.85, "cell_branches": 3.3,
+    },
+}
 
-# the op of the zin bench: M1 carries 2.49 mA in 40 fingers while MN1 carries 73 uA, and the
-# cell's own branches draw 0.24 mA, so a finger takes 0.85 of the reference current and the cell 3.3 times it
-MIRROR_RATIO = 0.85
-CELL_BRANCHES = 3.3
+
+def settings(kit):
+    if kit.name not in SETTINGS:
+        raise SizeError(f"kouzin size has no settings for {kit.name}; it sizes {', '.join(sorted(SETTINGS))}")
+    return SETTINGS[kit.name]
+
 
 # sizes that this command chooses, in the order of the file
 CHOSEN = ("m1_nf", "m1_wf", "m2_nf", "m2_wf", "cex_w", "cex_l", "rl_w", "rl_l", "rb_w", "lg_nh", "ls_nh")
@@ -173,21 +188,22 @@ def search(kit, sweeps, ratios, parasitics, board, cc, rg, largest_part_nh, wire
     """The best design on the grids: greatest least S21 over the points with S11 inside its margin everywhere."""
     omega = 2 * math.pi * kit.frequency
     parts = e12_parts(largest_part_nh)
-    ls_grid, cex_grid = np.meshgrid(np.array(LS_NH) * 1e-9, np.array(CEX_F), indexing="ij")
+    chosen = settings(kit)
+    ls_grid, cex_grid = np.meshgrid(np.array(chosen["ls_nh"]) * 1e-9, np.array(CEX_F), indexing="ij")
     reference = [index for index, point in enumerate(ratios) if point["reference"]][0]
     best = None
     finger_m = kit.finger_um * 1e-6
-    for density in DENSITIES_A_PER_M:
-        for fingers in FINGERS:
+    for density in chosen["densities_a_per_m"]:
+        for fingers in chosen["fingers"]:
             width = fingers * finger_m
             currents = [density * width * point["ratio"] for point in ratios]
-            cell = CELL_BRANCHES * density * finger_m / MIRROR_RATIO
+            cell = chosen["cell_branches"] * density * finger_m / chosen["mirror_ratio"]
             supply = [density * width * point["supply_ratio"] if "supply_ratio" in point
                       else current + cell * point["ratio"] for current, point in zip(currents, ratios)]
             if not within_current(supply):
                 continue
             low_supply = max(current for current, point in zip(currents, ratios) if point["vdd_v"] < kit.supply)
-            rl = HEADROOM_DROP_V / low_supply
+            rl = chosen["headroom_drop_v"] / low_supply
             try:
                 devices = [interpolate(sweeps[sweep_key(point)], density * point["ratio"], width) for point in ratios]
             except SizeError:
@@ -235,7 +251,7 @@ def bias_current(kit_name, folder, cell_sizes):
                                           characterise.REFERENCE_CORNER, characterise.REFERENCE_CELSIUS, kit.supply)
 
 
-def solve_rb_width(kit_name, folder, cell_sizes, target_a, widths=RB_WIDTHS_UM, steps=RB_BISECTION_STEPS):
+def solve_rb_width(kit_name, folder, cell_sizes, target_a, widths, steps=RB_BISECTION_STEPS):
     """RB width that sets the cell's current at tt and 27 C to target_a, by a fixed count of halvings."""
     low, high = widths
     current_low = bias_current(kit_name, Path(folder) / "low", {**cell_sizes, "rb_w": low})
@@ -305,7 +321,7 @@ def chosen_sizes(kit, best, rb_w, wire_nh, resistor, mim):
     offset = small - per_area * CEX_SIDES_UM[0] ** 2
     cex_side = round(max(math.sqrt(max(best["cex_f"] - offset, 0.0) / per_area), CEX_LEAST_SIDE_UM), 2)
     chosen = {"m1_nf": best["fingers"], "m1_wf": kit.finger_um, "m2_nf": best["fingers"], "m2_wf": kit.finger_um,
-              "cex_w": cex_side, "cex_l": cex_side, "rl_w": RL_WIDTH_UM, "rl_l": rl_l, "rb_w": rb_w,
+              "cex_w": cex_side, "cex_l": cex_side, "rl_w": settings(kit)["rl_width_um"], "rl_l": rl_l, "rb_w": rb_w,
               "lg_nh": round(best["lg_part_nh"] + wire_nh, 2), "ls_nh": round(best["ls_h"] * 1e9, 2)}
     return chosen, offset + per_area * cex_side ** 2
 
@@ -323,20 +339,22 @@ def size(kit_name, folder, fixed_path, parasitics_path, raw_path=None):
     # passives
     cc = zin.mim_capacitance(kit.name, [(fixed["cc_w"], fixed["cc_l"])], folder)[0]
     rg = zin.resistance(kit.name, [(fixed["rg_w"], fixed["rg_l"])], folder)[0]
-    short, long = zin.resistance(kit.name, [(RL_WIDTH_UM, length) for length in RL_LENGTHS_UM], folder)
-    resistor = linear_fit(RL_LENGTHS_UM, (short, long))
+    own = settings(kit)
+    short, long = zin.resistance(kit.name, [(own["rl_width_um"], length) for length in own["rl_lengths_um"]], folder)
+    resistor = linear_fit(own["rl_lengths_um"], (short, long))
     mim = zin.mim_capacitance(kit.name, [(side, side) for side in CEX_SIDES_UM], folder)
 
     # first round on the cell's own ratios, the second on the block's at the first round's sizes
     cell = {"mn_w": fixed["mn_w"], "mn_l": fixed["mn_l"], "mn1_nf": fixed["mn1_nf"], "mn2_nf": fixed["mn2_nf"],
-            "mp_w": fixed["mp_w"], "mp_l": fixed["mp_l"], "rb_w": RB_START_W_UM, "rb_l": fixed["rb_l"]}
+            "mp_w": fixed["mp_w"], "mp_l": fixed["mp_l"], "rb_w": own["rb_start_w_um"], "rb_l": fixed["rb_l"]}
     ratios = cell_ratios(kit, folder / "bias_0", cell)
     sweeps = {}
     for round_ in range(PASSES):
         device_sweeps(kit, folder, ratios, sweeps)
         best = search(kit, sweeps, ratios, parasitics, board, cc, rg, board["lg_most_nh"], wire_nh)
-        reference_current = best["density_a_per_m"] * kit.finger_um * 1e-6 / MIRROR_RATIO
-        cell = {**cell, "rb_w": solve_rb_width(kit.name, folder / f"rb_{round_}", cell, reference_current)}
+        reference_current = best["density_a_per_m"] * kit.finger_um * 1e-6 / own["mirror_ratio"]
+        cell = {**cell, "rb_w": solve_rb_width(kit.name, folder / f"rb_{round_}", cell, reference_current,
+                                               own["rb_widths_um"])}
         chosen, cex = chosen_sizes(kit, best, cell["rb_w"], wire_nh, resistor, mim)
         if round_ + 1 < PASSES:
             trial = folder / f"round_{round_}.spice"
@@ -352,7 +370,7 @@ def size(kit_name, folder, fixed_path, parasitics_path, raw_path=None):
         model = stage_network(kit, device, parasitics, board, best["rl_ohm"], cc, rg)
         s11_db, s21_db = network.stage_db(model, chosen["ls_nh"] * 1e-9, cex, chosen["lg_nh"] * 1e-9)
         supply = (device["current"] * point["supply_ratio"] / point["ratio"] if "supply_ratio" in point
-                  else device["current"] * (1 + CELL_BRANCHES / MIRROR_RATIO / best["fingers"]))
+                  else device["current"] * (1 + own["cell_branches"] / own["mirror_ratio"] / best["fingers"]))
         predicted.append({"corner": point["corner"], "temperature_c": point["temperature_c"],
                           "s11_db": s11_db, "s21_db": s21_db, "gm_s": device["gm"],
                           "id_a": device["current"], "idd_a": supply, "m1_vds_v": point.get("m1_vds_v")})

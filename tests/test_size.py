@@ -187,3 +187,14 @@ def test_committed_sizes_are_rebuilt_byte_for_byte(tmp_path):
     assert size.main(["sky130", "--folder", str(tmp_path / "runs"), "--output", str(second)]) == 0
     assert filecmp.cmp(first, second, shallow=False)
     assert filecmp.cmp(first, size.root / "sizes" / "sky130.spice", shallow=False)
+
+
+def test_settings_of_each_kit_and_none_for_another():
+    for name in ("sky130", "sg13g2"):
+        assert size.settings(size.find_kit(name))["fingers"]
+
+    class Other:
+        name = "nokit"
+
+    with pytest.raises(size.SizeError, match="no settings for nokit"):
+        size.settings(Other())
