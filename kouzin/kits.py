@@ -20,6 +20,11 @@ class Kit:
     diode_n: str
     diode_p: str
     limits: Path
+    mim_model: str = ""
+    resistor_model: str = ""
+    probe_prefix: str = "m"
+    probe_current: str = "id"
+    extraction: str = "rc"
     notes: dict = field(default_factory=dict)
     sheet_ohm: dict = field(default_factory=dict)
     cut_ohm: dict = field(default_factory=dict)
@@ -118,6 +123,7 @@ kits = {
         length_um=0.15, finger_um=5.0,
         diode_n="sky130_fd_pr__diode_pw2nd_05v5", diode_p="sky130_fd_pr__diode_pd2nw_05v5",
         limits=root / "signoff" / "lna_sky130.limits.toml",
+        mim_model="sky130_fd_pr__cap_mim_m3_1", resistor_model="sky130_fd_pr__res_high_po",
         # nominal sheet resistance and resistance of one cut, as the extract section of Magic's sky130A
         # technology file gives them (style ngspice, in milliohms there); licon_poly is its pc contact
         sheet_ohm={"poly": 48.2, "li": 12.8, "met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047,
@@ -130,6 +136,10 @@ kits = {
         length_um=0.13, finger_um=2.0,
         diode_n="dantenna", diode_p="dpantenna",
         limits=root / "signoff" / "lna_sg13g2.limits.toml",
+        mim_model="cap_cmim", resistor_model="rppd", probe_prefix="n", probe_current="ids",
+        # Magic 8.3.629's resistance extraction stops with a segmentation fault on a dantenna, so the
+        # block is extracted with capacitance only
+        extraction="c",
     ),
 }
 

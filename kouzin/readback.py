@@ -42,8 +42,8 @@ class Extraction:
         return wiring.Netlist(self.resistors, self.devices)
 
 
-def read(path):
-    """Ports, resistors, capacitors and devices of a flat extraction with wiring resistance."""
+def read(path, wired=True):
+    """Ports, resistors, capacitors and devices of a flat extraction, with wiring resistance where wired."""
     path = Path(path)
     if not path.is_file():
         raise ReadbackError(f"no extracted netlist at {path}")
@@ -55,7 +55,7 @@ def read(path):
     except OSError as error:
         raise ReadbackError(f"cannot read {path}: {error.strerror or error}") from error
     try:
-        netlist = wiring.read(path)
+        netlist = wiring.read(path, wired)
     except wiring.WiringError as error:
         raise ReadbackError(str(error) if str(path) in str(error) else f"{path}: {error}") from None
 
@@ -106,12 +106,25 @@ def nodes(device):
     return device[1:device.index(wiring.model(device))]
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+LENGTHS = {"w", "l", "pd", "ps", "perim"}
+AREAS = {"ad", "as", "area"}
+
+
 def parameters(device):
+    """The device's parameters, lengths in um and areas in um2: Magic writes SKY130's without a unit and
+    SG13G2's in metres with a suffix."""
     found = {}
     for field in device[device.index(wiring.model(device)) + 1:]:
         key, _, value = field.partition("=")
+        key = key.lower()
+        scale = 1.0
+        if value[-1:].lower() in SUFFIXES:
+            step = SUFFIXES[value[-1].lower()]
+            scale = step * 1e6 if key in LENGTHS else step * 1e12 if key in AREAS else step
+            value = value[:-1]
         try:
-            found[key.lower()] = float(value)
+            found[key] = float(value) * scale
         except ValueError:
             raise ReadbackError(f"{device[0]}: cannot read {field!r}") from None
     return found
@@ -164,7 +177,7 @@ def mim_ends(extraction, net_of):
     """The nets of the two plates of each MiM."""
     found = []
     for device in extraction.devices:
-        if "cap_mim" in wiring.model(device):
+        if wiring.is_mim(wiring.model(device)):
             ends = [net_of[node] for node in nodes(device)]
             if len(ends) != 2:
                 raise ReadbackError(f"MiM {device[0]} has {len(ends)} plates, not 2")
@@ -268,7 +281,7 @@ def pad_diodes(extraction, pad, kit, net_of):
     found = []
     for device in extraction.devices:
         model = wiring.model(device)
-        if "diode" not in model:
+        if "diode" not in model and model not in (kit.diode_n, kit.diode_p):
             continue
         ends = [net_of[node] for node in nodes(device)]
         if pad not in ends:
@@ -283,6 +296,8 @@ def pad_diodes(extraction, pad, kit, net_of):
             raise ReadbackError(f"diode {device[0]} ({model}) from {ends[0]} to {ends[1]} is at no bias that "
                                 f"the characterisation covers")
         values = parameters(device)
+        if "area" not in values and "w" in values and "l" in values:
+            values |= {"area": values["w"] * values["l"], "perim": 2 * (values["w"] + values["l"])}
         for key in ("area", "perim"):
             if not (math.isfinite(values.get(key, math.nan)) and values[key] > 0):
                 raise ReadbackError(f"diode {device[0]} has no positive {key}")
@@ -320,13 +335,13 @@ class Finger:
     width_um: float
 
 
-def fingers(extraction, net_of, source, gates):
-    """The nfets with their gate on one of the nets gates and one end on the net source; Magic may
+def fingers(extraction, net_of, source, gates, kit):
+    """The kit's nfets with their gate on one of the nets gates and one end on the net source; Magic may
     write either end first."""
     found = []
     for device in extraction.devices:
         model = wiring.model(device)
-        if "nfet_01v8" not in model or "lvt" in model:
+        if model != kit.nmos:
             continue
         drain, gate, end = nodes(device)[:3]
         if net_of[gate] not in gates:
@@ -339,18 +354,18 @@ def fingers(extraction, net_of, source, gates):
     return found
 
 
-def input_pair(extraction, net_of):
+def input_pair(extraction, net_of, kit):
     """M1, the fingers with their gate on CC's other plate and their source on LS, its drain net,
     and M2, the fingers with their source on that net."""
     gate = gate_net(extraction, net_of)
-    first = fingers(extraction, net_of, "LS", {gate})
+    first = fingers(extraction, net_of, "LS", {gate}, kit)
     if not first:
         raise ReadbackError(f"no nfet with its gate on {gate} has an end on LS")
     drains = {net_of[finger.drain] for finger in first}
     if len(drains) != 1:
         raise ReadbackError(f"M1's fingers end on {len(drains)} drain nets: {', '.join(sorted(drains))}")
     drain = drains.pop()
-    second = fingers(extraction, net_of, drain, set(net_of.values()) - {gate})
+    second = fingers(extraction, net_of, drain, set(net_of.values()) - {gate}, kit)
     if not second:
         raise ReadbackError(f"no cascode has its source on {drain}")
     return {"gate": gate, "m1": first, "drain": drain, "m2": second}
@@ -382,7 +397,8 @@ def operating_point(kit, extraction, pair, folder):
     for node, label in labels.items():
         control += characterise.report(label, f"v(xdut.{node.lower()})")
     for index, finger in enumerate(devices):
-        control += characterise.report(f"id_{index}", f"@m.xdut.{finger.name.lower()}.m{finger.model}[id]")
+        probe = f"@{kit.probe_prefix}.xdut.{finger.name.lower()}.{kit.probe_prefix}{finger.model}[{kit.probe_current}]"
+        control += characterise.report(f"id_{index}", probe)
     deck = characterise.deck_text(f"operating point of {extraction.name} as extracted", kit, "tt", 27, bench, control)
     found = characterise.read(spice.run(deck, Path(folder) / "operating_point", kit.name),
                               [*labels.values(), *(f"id_{index}" for index in range(len(devices)))])
@@ -470,19 +486,21 @@ def solve(model, ls, drawn_cex):
 def parasitics_of(extraction, kit, diodes):
     """Wiring capacitance, diodes and wiring resistance of the extraction, without any run but the diodes'."""
     net_of = nets(extraction)
-    pair = input_pair(extraction, net_of)
+    pair = input_pair(extraction, net_of, kit)
     capacitance = wiring_capacitance(extraction, net_of, pair["drain"])
     pads = {}
     for pad in PADS:
         found = pad_diodes(extraction, pad, kit, net_of)
         pads[pad] = {"diodes": found, "diodes_c": diode_figure(found, diodes, "c", characterise.DIODE_LOW_HZ),
                      "diodes_g": diode_figure(found, diodes, "g", kit.frequency)}
-    paths = wiring.lna_paths(extraction.wiring())
-    try:
-        gate_ohm = paths["CC top plate to M1 gates"]()
-        source_ohm = paths["LS pin to M1 sources"]()
-    except np.linalg.LinAlgError as error:
-        raise ReadbackError(f"the wiring cannot be solved: {error}") from None
+    gate_ohm = source_ohm = None
+    if kit.extraction == "rc":
+        paths = wiring.lna_paths(extraction.wiring())
+        try:
+            gate_ohm = paths["CC top plate to M1 gates"]()
+            source_ohm = paths["LS pin to M1 sources"]()
+        except np.linalg.LinAlgError as error:
+            raise ReadbackError(f"the wiring cannot be solved: {error}") from None
     return {"capacitance": capacitance, "pads": pads, "gate_ohm": gate_ohm, "source_ohm": source_ohm,
             "pair": pair}
 
@@ -492,13 +510,13 @@ def readback(kit_name, netlist=None, folder=None):
     kit = find_kit(kit_name)
     netlist = Path(netlist) if netlist is not None else root / "build" / "extracted" / f"lna_{kit.name}.spice"
     folder = Path(folder) if folder is not None else root / "build" / "kouzin" / kit.name / "readback"
-    extraction = read(netlist)
+    extraction = read(netlist, wired=kit.extraction == "rc")
     diodes = characterise.diode_admittance(kit.name, folder / "diodes")
     found = parasitics_of(extraction, kit, diodes)
     capacitance, pads = found["capacitance"], found["pads"]
 
     # the device at the extraction's own bias
-    stage = zin.drawn_stage(kit.name)
+    stage = zin.sized_stage(kit.name)
     first = found["pair"]["m1"]
     width = sum(finger.width_um for finger in first)
     if len(first) != stage["m1_fingers"] or not math.isclose(width, stage["m1_width"], rel_tol=1e-9):
@@ -523,7 +541,7 @@ def readback(kit_name, netlist=None, folder=None):
         gds=figures["gds"], lg_q=board["board_q"], ls_loss=figures["ls_loss"],
         cs=capacitance["LS"].shunt + pads["LS"]["diodes_c"], cc=figures["cc"] + capacitance["cc_parallel"],
         gate_g=figures["gate_g"], cgb=figures["cgb"] + capacitance["gate"].shunt, drain_y=figures["drain_y"],
-        gate_resistance=found["gate_ohm"], source_resistance=found["source_ohm"])
+        gate_resistance=found["gate_ohm"] or 0.0, source_resistance=found["source_ohm"] or 0.0)
     drawn = {"cex_w_um": cex_w, "cex_l_um": cex_l, "cex": mims[0], "lg": values["lg_nh"] * 1e-9}
     drawn["point"] = network.stage_point(model, figures["ls"], drawn["cex"], drawn["lg"])
     drawn_lg = dict(drawn, lg=None)
@@ -574,8 +592,9 @@ def report(result):
     for pad in PADS:
         lines.append(f"{pad} diodes: " + ", ".join(f"{diode.name} {diode.model} {diode.area_um2:g} um2 "
                                                    f"{diode.perimeter_um:g} um" for diode in pads[pad]["diodes"]))
-    lines += ["", f"wiring resistance: CC top plate to M1 gates {result['gate_ohm']:.3f} ohm, "
-                  f"LS pin to M1 sources {result['source_ohm']:.3f} ohm",
+    wires = ("not extracted" if result["gate_ohm"] is None else
+             f"CC top plate to M1 gates {result['gate_ohm']:.3f} ohm, LS pin to M1 sources {result['source_ohm']:.3f} ohm")
+    lines += ["", f"wiring resistance: {wires}",
               f"M1 as extracted: {op['m1_fingers']} fingers, Vgs {op['m1_vgs']:.4f} V, Vds {op['m1_vds']:.4f} V, "
               f"Id {op['m1_id'] * 1e3:.3f} mA; gm {model.gm * 1e3:.2f} mS",
               f"network: Cgs {femto(model.cgs)} fF, Cgd {femto(model.cgd)} fF, Cgb {femto(model.cgb)} fF, "
@@ -665,7 +684,9 @@ def parasitics(result):
 
 
 def parasitics_text(result, command):
-    values = parasitics(result)
+    values = {name: value for name, value in parasitics(result).items() if value is not None}
+    if "gate_ohm" not in values:
+        del values["gate_fingers"]
     for name, value in values.items():
         if not (math.isfinite(value) and value > 0):
             raise ReadbackError(f"{name} is {value!r}, and a sizes file holds positive numbers only")

@@ -20,8 +20,8 @@ def net(node):
     return node.split("__")[0]
 
 
-def read(path):
-    """Resistors and subcircuit instances of a flat extracted netlist."""
+def read(path, wired=True):
+    """Resistors and subcircuit instances of a flat extracted netlist; wired asks for wiring resistance."""
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"no extracted netlist at {path}")
@@ -42,7 +42,7 @@ def read(path):
             resistors.append((fields[1], fields[2], ohm))
         elif fields[0][0] in "Xx":
             devices.append(fields)
-    if not resistors:
+    if wired and not resistors:
         raise WiringError(f"{path} holds no resistor; was it extracted with parasitics = \"rc\"?")
     return Netlist(resistors, devices)
 
@@ -97,11 +97,21 @@ def resistance(netlist, sources, sinks):
     return float(np.linalg.solve(matrix, current)[index["source"]])
 
 
+# the SG13G2 devices that Magic writes by their own names
+SG13G2_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim", "rppd", "rhigh", "rsil",
+                 "dantenna", "dpantenna"}
+
+
 def model(device):
-    found = [field for field in device[1:] if "=" not in field and field.startswith("sky130_fd_pr__")]
+    found = [field for field in device[1:] if "=" not in field
+             and (field.startswith("sky130_fd_pr__") or field in SG13G2_MODELS)]
     if len(found) != 1:
         raise WiringError(f"no kit model in {' '.join(device)!r}")
     return found[0]
+
+
+def is_mim(name):
+    return "cap_mim" in name or name == "cap_cmim"
 
 
 def terminals(netlist, kind, gate_net, terminal_net, drain_net=None):
@@ -136,7 +146,7 @@ def port(netlist, name):
 
 def coupling_plate(netlist):
     found = [device[1] for device in netlist.devices
-             if "cap_mim" in model(device) and net(device[1]) == "gate" and net(device[2]) == "RFIN"]
+             if is_mim(model(device)) and net(device[1]) == "gate" and net(device[2]) == "RFIN"]
     if len(found) != 1:
         raise WiringError(f"expected one MiM from gate to RFIN, found {len(found)}")
     return found

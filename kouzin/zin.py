@@ -106,29 +106,41 @@ def drawn_values(path, names, whole_file=True):
 def drawn_stage(kit_name):
     """Sizes of the input stage that the zin bench simulates, in um and nH."""
     kit = find_kit(kit_name)
+    if kit.name == "sky130":
+        return sized_stage(kit.name)
     board = drawn_values(root / "benches" / kit.name / "board.spice", ("wire_ohm_per_mm", "wire_nh_per_mm"),
                          whole_file=False)
+    values = drawn_values(bench_path(kit.name), ("m1_ng", "m1_wf", "rg_w", "rg_l", "rp_w", "rp_l", "cc_side",
+                                                 "esd_w", "esd_l", "ls_nh"), whole_file=False)
+    return {"m1_width": values["m1_ng"] * values["m1_wf"], "m1_fingers": values["m1_ng"],
+            "m2_width": values["m1_ng"] * values["m1_wf"], "m2_fingers": values["m1_ng"],
+            "rg": (values["rg_w"], values["rg_l"]), "rp": (values["rp_w"], values["rp_l"]),
+            "cc_side": (values["cc_side"], values["cc_side"]),
+            "esd_area": values["esd_w"] * values["esd_l"], "esd_perimeter": 2 * (values["esd_w"] + values["esd_l"]),
+            "ls_diodes": False, "ls_nh": values["ls_nh"],
+            "ls_loss": board["wire_ohm_per_mm"] / (board["wire_nh_per_mm"] * 1e-9)}
+
+
+def sized_stage(kit_name):
+    """Sizes of the block's input stage from sizes/KIT.spice, in um and nH; the diodes are given by area and
+    perimeter on SKY130 and as a width by length rectangle on SG13G2."""
+    kit = find_kit(kit_name)
+    board = drawn_values(root / "benches" / kit.name / "board.spice", ("wire_ohm_per_mm", "wire_nh_per_mm"),
+                         whole_file=False)
+    diodes = ("esd_area", "esd_perim") if kit.name == "sky130" else ("esd_w", "esd_l")
+    values = drawn_values(root / "sizes" / f"{kit.name}.spice",
+                          ("m1_nf", "m1_wf", "m2_nf", "m2_wf", "rg_w", "rg_l", "rp_w", "rp_l", "cc_w", "cc_l",
+                           *diodes, "ls_nh"))
     if kit.name == "sky130":
-        values = drawn_values(root / "sizes" / "sky130.spice",
-                              ("m1_nf", "m1_wf", "m2_nf", "m2_wf", "rg_w", "rg_l", "rp_w", "rp_l", "cc_w", "cc_l",
-                               "esd_area", "esd_perim", "ls_nh"))
-        stage = {"m1_width": values["m1_nf"] * values["m1_wf"], "m1_fingers": values["m1_nf"],
-                 "m2_width": values["m2_nf"] * values["m2_wf"], "m2_fingers": values["m2_nf"],
-                 "rg": (values["rg_w"], values["rg_l"]), "rp": (values["rp_w"], values["rp_l"]),
-                 "cc_side": (values["cc_w"], values["cc_l"]), "esd_area": values["esd_area"],
-                 "esd_perimeter": values["esd_perim"], "ls_diodes": True, "ls_nh": values["ls_nh"]}
+        area, perimeter = values["esd_area"], values["esd_perim"]
     else:
-        values = drawn_values(bench_path(kit.name), ("m1_ng", "m1_wf", "rg_w", "rg_l", "rp_w", "rp_l", "cc_side",
-                                                     "esd_w", "esd_l", "ls_nh"), whole_file=False)
-        stage = {"m1_width": values["m1_ng"] * values["m1_wf"], "m1_fingers": values["m1_ng"],
-                 "m2_width": values["m1_ng"] * values["m1_wf"], "m2_fingers": values["m1_ng"],
-                 "rg": (values["rg_w"], values["rg_l"]), "rp": (values["rp_w"], values["rp_l"]),
-                 "cc_side": (values["cc_side"], values["cc_side"]),
-                 "esd_area": values["esd_w"] * values["esd_l"],
-                 "esd_perimeter": 2 * (values["esd_w"] + values["esd_l"]),
-                 "ls_diodes": False, "ls_nh": values["ls_nh"]}
-    stage["ls_loss"] = board["wire_ohm_per_mm"] / (board["wire_nh_per_mm"] * 1e-9)
-    return stage
+        area, perimeter = values["esd_w"] * values["esd_l"], 2 * (values["esd_w"] + values["esd_l"])
+    return {"m1_width": values["m1_nf"] * values["m1_wf"], "m1_fingers": values["m1_nf"],
+            "m2_width": values["m2_nf"] * values["m2_wf"], "m2_fingers": values["m2_nf"],
+            "rg": (values["rg_w"], values["rg_l"]), "rp": (values["rp_w"], values["rp_l"]),
+            "cc_side": (values["cc_w"], values["cc_l"]), "esd_area": area, "esd_perimeter": perimeter,
+            "ls_diodes": True, "ls_nh": values["ls_nh"],
+            "ls_loss": board["wire_ohm_per_mm"] / (board["wire_nh_per_mm"] * 1e-9)}
 
 
 def _small_signal(kit_name, cards, value, folder, title):

@@ -43,7 +43,7 @@ def case(tmp_path, *changes, text=None):
 def capacitance_of(path):
     extraction = readback.read(path)
     net_of = readback.nets(extraction)
-    return readback.wiring_capacitance(extraction, net_of, readback.input_pair(extraction, net_of)["drain"])
+    return readback.wiring_capacitance(extraction, net_of, readback.input_pair(extraction, net_of, find_kit("sky130"))["drain"])
 
 
 # the hand-written case
@@ -108,7 +108,7 @@ def test_wiring_resistance_by_hand():
 def test_input_pair_with_ends_in_either_order():
     # X4 names its LS end first, X5 its cas end first
     extraction = readback.read(CASE)
-    pair = readback.input_pair(extraction, readback.nets(extraction))
+    pair = readback.input_pair(extraction, readback.nets(extraction), find_kit("sky130"))
     assert pair["gate"] == "gate" and pair["drain"] == "cas"
     assert [(finger.name, finger.source, finger.drain) for finger in pair["m1"]] == [("X3", "LS__a", "cas"),
                                                                                    ("X4", "LS__b", "cas")]
@@ -404,3 +404,44 @@ def test_zero_figure_is_not_written(block):
     zero = dict(block, gate_ohm=0.0)
     with pytest.raises(ReadbackError, match="gate_ohm is 0.0"):
         readback.parasitics_text(zero, "command")
+
+
+# an SG13G2 extraction with capacitance only
+
+SG13G2_CASE = CASES / "readback_sg13g2_c.spice"
+
+
+def test_sg13g2_case_reads_without_wiring():
+    kit = find_kit("sg13g2")
+    extraction = readback.read(SG13G2_CASE, wired=False)
+    net_of = readback.nets(extraction)
+    pair = readback.input_pair(extraction, net_of, kit)
+    assert [finger.width_um for finger in pair["m1"]] == [2.0, 2.0] and pair["drain"] == "cas"
+    assert len(pair["m2"]) == 2
+
+    # 1.3 by 27.7 um: 36.01 um2 and 58 um
+    for pad in readback.PADS:
+        diodes = readback.pad_diodes(extraction, pad, kit, net_of)
+        assert [diode.kind for diode in diodes] == ["n", "p"]
+        assert all(diode.area_um2 == pytest.approx(36.01) and diode.perimeter_um == pytest.approx(58.0)
+                   for diode in diodes)
+    found = readback.wiring_capacitance(extraction, net_of, pair["drain"])
+    assert found["RFIN"].shunt == close(32e-15) and found["LS"].shunt == close(20e-15)
+    assert found["gate_source"] == close(1.5e-15)
+
+
+def test_sg13g2_case_is_refused_where_wiring_is_asked():
+    with pytest.raises(ReadbackError, match="holds no resistor"):
+        readback.read(SG13G2_CASE)
+
+
+@pytest.mark.parametrize("field, key, value", [("w=2.5u", "w", 2.5), ("ad=0.38p", "ad", 0.38), ("l=130n", "l", 0.13),
+                                                ("w=5", "w", 5.0), ("area=42", "area", 42.0)])
+def test_parameters_in_um_with_or_without_a_suffix(field, key, value):
+    found = readback.parameters(["X0", "a", "b", "dantenna", field])
+    assert found[key] == pytest.approx(value)
+
+
+def test_garbled_parameter_with_a_suffix_fails():
+    with pytest.raises(ReadbackError, match="cannot read"):
+        readback.parameters(["X0", "a", "b", "dantenna", "w=2.5xu"])
