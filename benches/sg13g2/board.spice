@@ -1,10 +1,10 @@
 * lna_sg13g2 board and package, ideal bench elements around the block
-* lg_nh, ls_nh and wire_mm come from the sizes file, or from the bench while no sizes file exists
+* lg_nh, ls_nh, wire_mm, esd_w and esd_l come from the sizes file, or from the bench while no sizes file exists
 
 .param board_f0=5.25g
 .param board_w0={2*3.14159265359*board_f0}
 .param board_q=30
-* near 4.7 nH small wirewound parts self-resonate below 1.5 times 5.25 GHz
+* a small wirewound part of 4.7 nH self-resonates near 1.5 times 5.25 GHz, and a larger one lower
 .param board_lg_most_nh=4.7
 .param board_block_c=100p
 .param wire_nh_per_mm=1
@@ -13,6 +13,14 @@
 .param wire_ff_per_mm=15
 .param board_supply_mm=1
 .param board_decap_c=100n board_decap_l=0.5n board_decap_r=0.05 board_feed_l=10n
+
+* capacitance that the antenna-diode models hide at 5.25 GHz
+* The models put about 2e5 ohm um2 in series with the junction, so their capacitance at 5.25 GHz
+* is a few percent of the junction's. These figures are the 1 MHz capacitance less the 5.25 GHz one,
+* per um2 of area and per um of perimeter, dantenna at 0 V and dpantenna at 1.2 V reverse, from
+* kouzin characterise sg13g2 (tt, 27 C, squares of 10 by 10 um and strips of 1 by 100 um).
+.param hidden_dantenna_ff_per_um2=0.91716 hidden_dantenna_ff_per_um=0.0092314
+.param hidden_dpantenna_ff_per_um2=0.54702 hidden_dpantenna_ff_per_um=0.021879
 
 * dc block, used at the source and at the load
 .subckt board_dc_block a b
@@ -52,4 +60,10 @@ c1 board_vdd m1 {board_decap_c}
 l1 m1 m2 {board_decap_l}
 r1 m2 0 {board_decap_r}
 l2 supply board_vdd {board_feed_l}
+.ends
+
+* hidden diode capacitance at one pad, beside its dantenna to VSS and its dpantenna to VDD
+.subckt board_esd_hidden pad vdd_die vss_die
+cn pad vss_die {(hidden_dantenna_ff_per_um2*esd_w*esd_l + hidden_dantenna_ff_per_um*2*(esd_w + esd_l))*1f}
+cp pad vdd_die {(hidden_dpantenna_ff_per_um2*esd_w*esd_l + hidden_dpantenna_ff_per_um*2*(esd_w + esd_l))*1f}
 .ends

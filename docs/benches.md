@@ -61,3 +61,48 @@ The ac value of a port source is the EMF behind its 50 ohm, so H is half of S21 
 The post script fails with a message and a non-zero exit when the file is missing, or when a term is missing, repeated, unknown, empty or not a finite number.
 
 The arithmetic is checked on a matched 3 dB resistive pad between the same two ports, measured with exactly the lines of the rf bench. It must read 10 log10(1 + T/290) within 0.05 dB at -40, 27 and 125 C, which is 3.09 dB at 27 C.
+
+## SG13G2 bench and board
+
+The SG13G2 rf bench, `benches/sg13g2/rf.sp`, places lna_sg13g2 exactly as the SKY130 bench places lna_sky130, with the same port connections, the same measurement lines and the same noise terms file. signoff includes `sizes/sg13g2.spice` and `benches/sg13g2/board.spice` ahead of the deck through the `[spice]` include list of the configuration, as for SKY130. The board model holds the same subcircuits, set for 5.25 GHz.
+
+| Subcircuit | Part | Model | Value |
+|---|---|---|---|
+| board_dc_block | DC block at the source and at the load | capacitor | 100 pF |
+| board_lg | Lg, the whole input inductance | board inductor in series with one input bondwire | L = lg_nh less one bondwire, R from a Q of 30 at 5.25 GHz, board part at most 4.7 nH |
+| board_bond | one bondwire | series L and R, with half of its capacitance at each end | 1 nH, 0.3 ohm and 15 fF for each mm |
+| board_wire | input bondwire, inside board_lg | board_bond | wire_mm |
+| board_ls | Ls, the bondwire from the LS pad to board ground | board_bond | ls_nh at 1 nH per mm |
+| board_supply | VDD and VSS | one board_bond each, the board supply decoupled by a capacitor with its own series L and fed through an inductor | 1 mm wires, 100 nF with 0.5 nH and 0.05 ohm, 10 nH feed |
+| board_esd_hidden | capacitance that the diode models hide, at RFIN and at LS | capacitor from the pad to VSS for dantenna and to VDD for dpantenna | from esd_w and esd_l, as below |
+
+The largest board part is 4.7 nH because a small wirewound part of that value self-resonates near 1.5 times 5.25 GHz.
+
+### Hidden diode capacitance
+
+The SG13G2 antenna-diode models put about 2e5 ohm um2 of resistance in series with the junction, so at 5.25 GHz they show a few percent of the capacitance that they show at 1 MHz. The junction is physically there at RF, so the bench adds the difference at each pad as board_esd_hidden. Each diode is drawn as esd_w by esd_l um, and its hidden capacitance is the per-area figure times esd_w esd_l plus the per-perimeter figure times 2 (esd_w + esd_l). The figures are the 1 MHz capacitance less the 5.25 GHz capacitance from `kouzin characterise sg13g2` at tt and 27 C, with each diode at its pad's DC level: RFIN and LS are at 0 V, so dantenna is at 0 V and dpantenna is reverse biased by 1.2 V.
+
+| Diode | Connection | Bias | Per area (fF/um2) | Per perimeter (fF/um) |
+|---|---|---|---|---|
+| dantenna | VSS to the pad | 0 V | 0.91716 | 0.0092314 |
+| dpantenna | the pad to VDD | 1.2 V reverse | 0.54702 | 0.021879 |
+
+The figures are taken once, at tt and 1.2 V, so the element does not follow the process or supply corners. For diodes of 1.3 by 27.7 um (36.01 um2 and 58 um) this is 33.56 fF to VSS and 20.97 fF to VDD, 54.53 fF at each pad. Tripling esd_w (the esd_triple fault) triples the area part and moves the perimeter part by its own formula. `tests/test_bench_sg13g2.py` checks both from ngspice runs of the element and holds the figures against a fresh characterisation.
+
+### rf bench
+
+| Analysis | Range | Figures |
+|---|---|---|
+| op | | idd_ma |
+| sp | 0.1 to 15.75 GHz, 10 MHz steps | s11_db and s21_db at 5.25 GHz, mu_min |
+| sp | 15.75 to 65 GHz, 100 points a decade | mu_min |
+| ac and noise | 5.25 GHz | nf_db, from the post script |
+
+The second sweep ends above the frequency at which the bare input device loses power gain. With rfmode=1 the kit model carries the gate resistance, so that frequency is far lower than on SKY130. The run is `tests/cases/sg13g2_m1_power_gain.sp`, 10 fingers of 2 um at 0.6 V, checked by `tests/test_bench_sg13g2.py`.
+
+| Process | Temperature | Density | U = 1 |
+|---|---|---|---|
+| tt | 27 C | 100 uA/um | 58.8 GHz |
+| ss | 27 C | 100 uA/um | 58.6 GHz |
+| tt | -40 C | 100 uA/um | 60.4 GHz |
+| tt | 27 C | 250 uA/um | 63.0 GHz |
