@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PROBE = ROOT / "layout" / "probe.py"
@@ -64,3 +66,16 @@ def test_probe_with_a_smaller_dantenna_fails_lvs(tmp_path):
     failed = [item["text"] for item in report["checks"]["lvs"]["items"] if item["status"] == "fail"]
     assert len(failed) == 1, text
     assert all(word in failed[0] for word in ("XDN", "dantenna", "area=20", "area=25")), text
+
+
+# Magic 8.3.629 stops with a segmentation fault in its resistance extraction of a dantenna, so lna_sg13g2
+# is extracted with capacitance only; this case passes once Magic extracts the probe's wiring resistance
+@pytest.mark.xfail(strict=True, reason="tool: Magic's resistance extraction of a dantenna ends in a segmentation fault")
+def test_probe_extracts_with_wiring_resistance(tmp_path):
+    folder = project(tmp_path)
+    config = folder / CONFIG
+    config.write_text(config.read_text() + 'parasitics = "rc"\n')
+    done = subprocess.run(["signoff", "extract", CONFIG, "--to", "extracted", "--out", "log"], cwd=folder,
+                          capture_output=True, text=True, timeout=900)
+    netlist = folder / "extracted" / "probe_sg13g2.spice"
+    assert done.returncode == 0 and netlist.is_file(), done.stdout + done.stderr

@@ -18,6 +18,7 @@ Each finding of the design review of the plan, and each case of the second revie
 | DR-10 the sizing never aimed at S21 | `kouzin size` takes the design of greatest least S21 over the locked points, searching M1's density from 6 to 40 uA/um with its fingers, Ls and Cex on the exact network, with M1's current and drain voltage from the block's own operating point at each point and the supply wires' admittance at RFIN read back from the extraction (Sizing of lna_sky130, Sizing with kouzin size). Pass 1 moved the least extracted S21 from 9.18 to 9.75 dB. With the supply wires in the network, pass 4 moved the worst S11 to -9.34 dB at the cost of S21 (8.70 dB least); the network reads S21 0.9 to 1.2 dB above the extraction. | partly; `lna_sky130:spec:s11`, `lna_sky130:spec:s21`, `open:sizing-gain-prediction` |
 | DR-11 sizes file generated and corrected by hand | `sizes/sky130.spice` is written only by `kouzin size sky130` from `sizes/sky130.fixed` and `sizes/sky130.parasitics`, which `kouzin readback sky130 --write` renews. make never rewrites it, and signoff's rebuilt check holds it to the copy that `make` writes in `build/rebuilt` (`signoff/lna_sky130.toml`). `tests/test_size.py` runs the command twice and compares the bytes. | covered |
 | DR-12 worst supply current on a crossing | `python -m kouzin.bias sky130` runs the block's schematic at 81 combinations of process (tt, ss, ff), passives (low, typ, high), supply (1.62, 1.8, 1.98 V) and temperature (-40, 27, 125 C). On pass 4 the greatest supply current is 4.61 mA at ss with low passives, 1.98 V and 125 C, above the 4.50 mA of the worst locked point (ff_hv, 125 C), and M1's least gm is 23.0 mS at ff with high passives, 1.62 V and 125 C. The current crossing is a corner of the project's own configuration (`signoff/lna_sky130.toml`), where the extracted block of pass 4 draws 4.41 mA at 125 C. The gm crossing, run once as a corner on pass 1, gave S21 of 9.15 dB and an S21 spread of 3.02 dB against the goal of 3, so it stands as `open:corner-least-gm` until the spread comes down. M1's gm spreads 1.68 times against the aim of 1.3. The best cell found on the schematic, a cascoded replica core of M1's own fingers (`tests/cases/bias_replica_core.spice`), reaches 1.37 times and 3.87 mA, and is not drawn. | partly; `open:corner-least-gm`, `lna_sky130:spec:s21` |
+| DR-13 a diode of another size kept the bench's hidden capacitance | The SG13G2 board model adds the capacitance that the antenna-diode models hide at 5.25 GHz at RFIN and at LS as an expression of the sizes file's esd_w and esd_l, with per-area and per-perimeter figures from `kouzin characterise sg13g2` (0.917 fF/um2 and 0.0092 fF/um for dantenna at 0 V, 0.547 fF/um2 and 0.0219 fF/um for dpantenna 1.2 V reverse), the dantenna's part to VSS and the dpantenna's to VDD. `tests/test_bench_sg13g2.py` runs the element in ngspice from a copy of the sizes file, holds it to a hand calculation (54.53 fF for 1.3 by 27.7 um), and with esd_w tripled finds the area part tripled. | covered |
 | DR-14 gate resistance over the channel | Magic's resistance extraction on SKY130 does give the channel poly, with each finger's gate terminal lumped at mid-channel, so the premise of the finding was wrong and no pending row is needed. `python -m kouzin.gate sky130 NETLIST` computes M1's gate resistance from the path as `layout/lna.py` draws it, with the kit's sheet and cut resistances from Magic's sky130A technology file. For the 32 fingers of pass 4 it is 7.58 ohm with the channel distributed (R_f/12 a finger) and 15.96 ohm with the terminal at mid-channel (R_f/4), 5.1% above the extracted 15.18 ohm. `tests/test_gate.py` draws and extracts the block and holds the two within 15%. At tt and 27 C on the schematic of pass 1 the extracted figure costs 0.60 dB of NF and 0.43 dB of S21 and the physical one 0.30 dB and 0.21 dB (`docs/calc/gate_resistance_nf.py`, Gate resistance of M1). | covered; signoff carries Magic's lumped figure, about 0.3 dB of NF pessimistic at tt |
 
 ## Second review of the plan
