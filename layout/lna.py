@@ -152,13 +152,82 @@ BIAS = [
 ]
 LOW_VT = {"mp1", "mp2", "mp3", "mp4"}
 DRAWN = ("m1_nf", "m1_wf", "m1_l", "m2_nf", "m2_wf", "m2_l", "cex_w", "cex_l", "cc_w", "cc_l", "rp_w", "rp_l",
-         "rl_w", "rl_l", "rg_w", "rg_l", "esd_area", "esd_perim", "cdec_w", "cdec_l", "cdv_w", "cdv_l",
-         "rd_w", "rd_l")
+         "rl_w", "rl_l", "rg_w", "rg_l", "esd", "cdec_w", "cdec_l", "cdv_w", "cdv_l", "rd_w", "rd_l")
 FOLD = 20.0
+ISLAND = 2.0
+HOLE = 1.0
+HOLE_PITCH = 20.0
+HOLE_SHIFT = 5
 WELL_MARGIN = 0.4
 TAB = 2.0
 DROP = 2.5
 REACH = 1.0
+SHIFT = 0.5
+SHIFTS = 12
+
+
+def wide_space(kit, metal):
+    """The space beside the block's wide metal: beside lines over 3 um on sky130, and beside lines over 10 um on
+    SG13G2, which the planes, columns and resistor ends are."""
+    return max(kit.wide_metal_space[metal], getattr(kit, "wider_metal_space", 0.0))
+
+
+def low_vt(kit, name):
+    """A low-Vt device of BIAS, where the kit has lvtn; elsewhere the plain device stands in."""
+    return name in LOW_VT and "lvtn" in kit.layers
+
+
+def contacted(kit, preferred):
+    return max(preferred, draw.least_contacted(kit))
+
+
+def raised(kit):
+    """The kit's MiM sits above the met3 and met4 that the block routes on."""
+    return kit.capm_plates != ("met3", "met4")
+
+
+def plate_gap(kit):
+    """The gap between two capacitors one above the other; a top plate on a top metal keeps its wider space."""
+    if not raised(kit):
+        return PLATE_GAP
+    return max(PLATE_GAP, kit.top_metal_space[kit.capm_plates[1]] - kit.plate_past_capm)
+
+
+def capacitor(layout, kit, name, width, length, side):
+    """A MiM with its bottom plate on met3 and its top plate on met4, as the block routes them. Where the kit's MiM
+    sits higher, a met3 sheet under it joins the bottom plate along the side away from side, and the top plate runs
+    out on side past the bottom plate to an island stacked down to met4, since nothing reaches it through the bottom
+    plate. The pins are then the sheet and the island."""
+    if not raised(kit):
+        return draw.mim(layout, kit, name, width, length)
+    canvas = Canvas(layout, kit, name)
+    pins = canvas.place(draw.mim(layout, kit, f"{name}_mim", width, length), 0, 0)
+    plate, capm = pins["bottom"].box, pins["top"].box
+    bottom, top = kit.capm_plates
+    near, far = kit.wider_metal_space, kit.wider_metal_space + ISLAND
+    # the band stays clear of met4 that comes to the island round the corners
+    inset = min(2.0, (capm.height() if side == "left" else capm.width()) / 4)
+    if side == "bottom":
+        island = rect(capm.left, plate.bottom - far, capm.right, plate.bottom - near)
+        lead = rect(capm.left, island.bottom, capm.right, capm.bottom)
+        band = rect(capm.left + inset, capm.top, capm.right - inset, plate.top)
+    elif side == "top":
+        island = rect(capm.left, plate.top + near, capm.right, plate.top + far)
+        lead = rect(capm.left, capm.top, capm.right, island.top)
+        band = rect(capm.left + inset, plate.bottom, capm.right - inset, capm.bottom)
+    elif side == "left":
+        island = rect(plate.left - far, capm.bottom, plate.left - near, capm.top)
+        lead = rect(island.left, capm.bottom, capm.left, capm.top)
+        band = rect(capm.right, capm.bottom + inset, plate.right, capm.top - inset)
+    else:
+        raise ValueError(f"{name}: no side {side!r} for the top plate's island")
+    canvas.box(top, lead)
+    canvas.stack(island, "met4", top)
+    canvas.stack(band, "met3", bottom)
+    sheet = canvas.box("met3", canvas.bounds())
+    canvas.pins["top"] = Pin("met4", island)
+    canvas.pins["bottom"] = Pin("met3", sheet)
+    return canvas
 
 
 def widened(bar, ring, space):
@@ -179,7 +248,7 @@ def vss_tab(canvas, router, bar, ring):
     bottom = ring["ring"].box.bottom
     canvas.stack(rect(bar.left, bottom, bar.right, bar.top), "met1", "met3")
     reach = canvas.box("met3", rect(bar.left, bottom - REACH, bar.right, bar.top))
-    router.obstacle(reach, "VSS", kit.wide_metal_space["met3"])
+    router.obstacle(reach, "VSS", wide_space(kit, "met3"))
 
 
 def vdd_tab(canvas, router, bar, well, ring_bottom):
@@ -187,7 +256,7 @@ def vdd_tab(canvas, router, bar, well, ring_bottom):
     kit = canvas.kit
     bar = widened(bar, well, kit.metal_space)
     tab = canvas.stack(rect(bar.left, well["ring"].box.bottom, bar.right, bar.top), "met1", "met4")
-    router.obstacle(tab, "VDD", kit.wide_metal_space["met3"])
+    router.obstacle(tab, "VDD", wide_space(kit, "met3"))
     power = rect(bar.left, ring_bottom, bar.right, bar.top)
     canvas.box("met4", power)
     canvas.box("met5", power)
@@ -199,7 +268,7 @@ def drop(canvas, router, head, ring_bottom):
     canvas.stack(head, "met1", "met3")
     x = head.center().x
     column = canvas.box("met3", rect(x - DROP / 2, ring_bottom - REACH, x + DROP / 2, head.top))
-    router.obstacle(column, "VSS", canvas.kit.wide_metal_space["met3"])
+    router.obstacle(column, "VSS", wide_space(canvas.kit, "met3"))
 
 
 def bias_cell(canvas, router, kit, sizes, above_last, keep=()):
@@ -218,10 +287,12 @@ def bias_cell(canvas, router, kit, sizes, above_last, keep=()):
             parts.append(draw.poly_resistor(layout, kit, name, width, length))
         else:
             count = round(sizes_file.evaluate(fingers, sizes))
-            parts.append(draw.transistor(layout, kit, name, kind, width, length, count, most=FOLD, low_vt=name in LOW_VT))
+            parts.append(draw.transistor(layout, kit, name, kind, width, length, count, most=FOLD,
+                                         contacted=contacted(kit, 0.36), low_vt=low_vt(kit, name)))
         kinds.append(kind)
         nets.append(ends)
     names = [row[0] for row in BIAS]
+    low = [low_vt(kit, name) for name in names]
 
     # room for the well ring, resistor spacing and lvtn
     well_side = WELL_MARGIN + kit.licon + 2 * kit.licon_in_tap_end + kit.nwell_past_ntap
@@ -233,9 +304,8 @@ def bias_cell(canvas, router, kit, sizes, above_last, keep=()):
             gap = well_side + max(kit.ndiff_to_nwell, kit.resistor_to_diff) + 1.0
         if "r" in pair:
             gap = max(gap, kit.resistor_to_diff + 2.0)
-        low = [name in LOW_VT for name in names[index:index + 2]]
-        if any(low):
-            gap = max(gap, kit.lvtn_space if all(low) else kit.lvtn_to_gate_across)
+        if any(low[index:index + 2]):
+            gap = max(gap, kit.lvtn_space if all(low[index:index + 2]) else kit.lvtn_to_gate_across)
         gaps.append(gap)
     placed = place_row(canvas, parts, 0, 0, gaps)
 
@@ -276,7 +346,8 @@ def bias_cell(canvas, router, kit, sizes, above_last, keep=()):
             if not beside:
                 raise ValueError(f"{name}: no resistor beside it ends on {source}")
             head = placed[beside[0]]["bottom"].box
-            canvas.stack(rect(min(head.left, bar.left), head.bottom, max(head.right, bar.right), bar.top), "met1", "met2")
+            canvas.stack(rect(min(head.left, bar.left), min(head.bottom, bar.bottom), max(head.right, bar.right), bar.top),
+                         "met1", "met2")
             joined.add(beside[0])
     for index, kind in enumerate(kinds):
         if kind == "r" and index not in joined:
@@ -324,9 +395,12 @@ def vias(top, cut, area):
     top.cuts(cut, area.enlarged(-inset, -inset), size, space)
 
 
-def needed():
-    """The sizes that the layout draws: DRAWN and the names in BIAS, in order and each once."""
-    names = list(DRAWN)
+def needed(kit):
+    """The sizes that the layout draws: DRAWN, with the diodes' sizes as the kit's diodes take them, and the names
+    in BIAS, in order and each once."""
+    names = []
+    for name in DRAWN:
+        names += [f"esd_{parameter}" for parameter in kit.diode_parameters] if name == "esd" else [name]
     for _, _, *values, _, _, _ in BIAS:
         names += [value for value in values if value is not None and value.isidentifier()]
     return list(dict.fromkeys(names))
@@ -335,7 +409,7 @@ def needed():
 def build(kit_name, sizes_path):
     kit = importlib.import_module(kit_name)
     sizes = sizes_file.read(sizes_path)
-    missing = [name for name in needed() if name not in sizes]
+    missing = [name for name in needed(kit) if name not in sizes]
     if missing:
         raise sizes_file.SizesError(f"{sizes_path} sets no {', '.join(missing)}")
     if round(sizes["m1_nf"]) != round(sizes["m2_nf"]) or abs(sizes["m1_wf"] - sizes["m2_wf"]) > 1e-9:
@@ -346,19 +420,23 @@ def build(kit_name, sizes_path):
     router = Router(top)
 
     # pads and necks
-    ls = top.place(draw.pad(layout, kit, "pad_ls", PAD, *NECK, PAD - NECK[1] / 2 - 2.0), 0, 0)
-    rfin = top.place(draw.pad(layout, kit, "pad_rfin", PAD, *NECK, NECK[1] / 2 + 2.0), 0, PAD + PAD_GAP)
-    top.label("met5", "LS", PAD / 2, PAD / 2)
-    top.label("met5", "RFIN", PAD / 2, PAD + PAD_GAP + PAD / 2)
+    neck = (max(NECK[0], kit.pad_exit), NECK[1]) if "dfpad" in kit.layers else NECK
+    ls = top.place(draw.pad(layout, kit, "pad_ls", PAD, *neck, PAD - neck[1] / 2 - 2.0), 0, 0)
+    rfin = top.place(draw.pad(layout, kit, "pad_rfin", PAD, *neck, neck[1] / 2 + 2.0), 0, PAD + PAD_GAP)
+    top.label(kit.metals[-1], "LS", PAD / 2, PAD / 2)
+    top.label(kit.metals[-1], "RFIN", PAD / 2, PAD + PAD_GAP + PAD / 2)
     ls_neck, rfin_neck = ls["neck"].box, rfin["neck"].box
+    # the pad draws the neck's top two metals, and the rest comes down to met3 here
+    lowest = kit.metals[-3]
     for neck in (ls_neck, rfin_neck):
-        vias(top, "via3", neck)
-        top.box("met3", neck)
+        vias(top, kit.cuts[lowest], neck)
+        top.stack(neck, "met3", lowest)
     ls_bus = (ls_neck.top - BUS, ls_neck.top)
     rfin_bus = (rfin_neck.bottom, rfin_neck.bottom + BUS)
 
     # esd diodes in their rings
-    area, perimeter = sizes["esd_area"], sizes["esd_perim"]
+    diode = [sizes[f"esd_{parameter}"] for parameter in kit.diode_parameters]
+    area, perimeter = diode if kit.diode_parameters == ("area", "perim") else (diode[0] * diode[1], 2 * (diode[0] + diode[1]))
     diodes = {}
     for name, kind in (("xdn", "n"), ("xdp", "p"), ("xdsn", "n"), ("xdsp", "p")):
         canvas = draw.diode_strip(layout, kit, name, kind, area, perimeter, "met3")
@@ -366,8 +444,11 @@ def build(kit_name, sizes_path):
         diodes[name] = canvas
     vss_spine = (ls_neck.left + 1.0, ls_neck.left + 1.0 + SPINE)
     placed = {}
+    start = vss_spine[1] + 1.5
+    if "dfpad" in kit.layers:
+        start = max(start, top.snap_up(ls["opening"].box.right + kit.pad_to_diff + 0.5))
     for names, high in ((("xdn", "xdp"), True), (("xdsn", "xdsp"), False)):
-        x = vss_spine[1] + 1.5
+        x = start
         for name in names:
             box = diodes[name].bounds()
             bottom = rfin_bus[1] + 1.0 if high else ls_bus[0] - 1.0 - box.height()
@@ -386,8 +467,9 @@ def build(kit_name, sizes_path):
 
     # rf row
     middle = (ls_bus[1] + rfin_bus[0]) / 2
-    cex_canvas = draw.mim(layout, kit, "cex", sizes["cex_w"], sizes["cex_l"])
-    pair_canvas = draw.rf_pair(layout, kit, "rf_pair", round(sizes["m1_nf"]), sizes["m1_wf"], sizes["m1_l"], sizes["m2_l"])
+    cex_canvas = capacitor(layout, kit, "cex", sizes["cex_w"], sizes["cex_l"], "top")
+    pair_canvas = draw.rf_pair(layout, kit, "rf_pair", round(sizes["m1_nf"]), sizes["m1_wf"], sizes["m1_l"], sizes["m2_l"],
+                               contacted=contacted(kit, 0.30))
     draw.enclose(pair_canvas, "substrate", 0.4)
     box = pair_canvas.bounds()
     pair = top.place_box(pair_canvas, vdd_spine[1] + CLEAR + cex_canvas.bounds().width() + 2.5, middle - box.height() / 2)
@@ -408,13 +490,24 @@ def build(kit_name, sizes_path):
     # narrow wire sits in the source current
     top.box("met3", rect(ls_neck.left, ls_bus[0], plate.right, ls_bus[1]))
     router.obstacle(rect(ls_neck.left, ls_bus[0], plate.right, ls_bus[1]), "LS")
-    wide = kit.wide_metal_space["met4"]
-    below = rect(ls_neck.left, ls_bus[0], source.right, min(capm.bottom - wide, source.top))
-    top.box("met4", below)
-    top.box("met4", rect(source.left, ls_bus[0], source.right, source.top))
-    ls_plane = top.box("met5", rect(ls_neck.left, ls_bus[0], source.right, below.top))
+    wide = wide_space(kit, "met4")
+    if drain.bottom - source.top >= wide:
+        below = rect(ls_neck.left, ls_bus[0], source.right, min(capm.bottom - wide, source.top))
+        top.box("met4", below)
+        top.box("met4", rect(source.left, ls_bus[0], source.right, source.top))
+        ls_plane = top.box("met5", rect(ls_neck.left, ls_bus[0], source.right, below.top))
+    else:
+        # the drain band lies within the wide space of a plane that takes in the source band, so the met4 plane
+        # stops short of the band, and the met5 plane reaches over it and takes it through via4
+        below = rect(ls_neck.left, ls_bus[0], source.right, min(capm.bottom, source.bottom) - wide)
+        top.box("met4", below)
+        ls_plane = top.box("met5", below)
+        top.box("met5", rect(source.left, below.top, source.right, source.top))
+        vias(top, "via4", source)
     vias(top, "via3", rect(ls_neck.right + 0.2, ls_bus[0], plate.right, ls_bus[1]))
-    vias(top, "via4", rect(ls_neck.right + 0.5, ls_bus[0], source.right, below.top))
+    # where Cex's bottom plate is met5, it has cuts of its own
+    reach = min(below.top, plate.bottom - kit.cut_rules["via4"][1]) if raised(kit) else below.top
+    vias(top, "via4", rect(ls_neck.right + 0.5, ls_bus[0], source.right, reach))
 
     # gate bus
     landing = top.stack(rect(gate1.left, gate1.bottom, gate1.left + LANDING, gate1.top), "met1", "met4")
@@ -460,7 +553,7 @@ def build(kit_name, sizes_path):
     top.box("met2", rect(vss_spine[0], 0, vss_spine[1], spine_top))
     top.box("met2", rect(vdd_spine[0], 0, vdd_spine[1], max(placed["xdp"]["ring"].box.top, placed["xdsp"]["ring"].box.top)))
 
-    cc_canvas = draw.mim(layout, kit, "cc", sizes["cc_w"], sizes["cc_l"])
+    cc_canvas = capacitor(layout, kit, "cc", sizes["cc_w"], sizes["cc_l"], "bottom")
     cc = top.place_box(cc_canvas, rp["bounds"].box.right + 2.0, rfin_bus[0])
     plate, capm = cc["bottom"].box, cc["top"].box
     router.obstacle(plate, "RFIN", kit.capm_to_met3)
@@ -489,12 +582,20 @@ def build(kit_name, sizes_path):
         router.obstacle(square(rg[end].box.center().x, rg[end].box.center().y), net)
 
     # bias cell under the LS bus
-    bias = Canvas(layout, kit, "bias")
-    bias_router = Router(bias)
-    # G2 comes down to the vcas track through the tracks of the cell, so the cell's own routes stay out of its way
-    left = vdd_spine[1] + CLEAR
-    keep = [("vcas", gate2.left - left, gate2.right - left)]
-    ring = bias_cell(bias, bias_router, kit, sizes, ["vcas", "vbn"], keep)
+    # G2 comes down to the vcas track through the tracks of the cell, so the cell's own routes stay out of its way;
+    # where a pin of the cell lies under G2 and has no other way up, the cell moves right
+    for step in range(SHIFTS):
+        left = vdd_spine[1] + CLEAR + step * SHIFT
+        bias = Canvas(layout, kit, "bias")
+        bias_router = Router(bias)
+        keep = [("vcas", gate2.left - left, gate2.right - left)]
+        try:
+            ring = bias_cell(bias, bias_router, kit, sizes, ["vcas", "vbn"], keep)
+            break
+        except RuntimeError:
+            layout.prune_cell(bias.cell.cell_index(), -1)
+            if step == SHIFTS - 1:
+                raise
     highest = max(track["y"] for track in bias_router.tracks.values())
     dx = top.snap(left - ring.left)
     dy = top.snap(min(ls_bus[0], pair["ring"].box.bottom, rl["bottom"].box.bottom) - 1.5 - highest)
@@ -507,29 +608,30 @@ def build(kit_name, sizes_path):
 
     # CDC beside RL, with room between them for the vbn riser; CDN above it shares its VSS plate
     # through a met3 bridge, since the kit wants bottom plates of different capacitors 1.2 um apart
-    cdn_canvas = draw.mim(layout, kit, "cdn", sizes["cdec_w"], sizes["cdec_l"])
-    cdc_canvas = draw.mim(layout, kit, "cdc", sizes["cdec_w"], sizes["cdec_l"])
+    cdn_canvas = capacitor(layout, kit, "cdn", sizes["cdec_w"], sizes["cdec_l"], "bottom")
+    cdc_canvas = capacitor(layout, kit, "cdc", sizes["cdec_w"], sizes["cdec_l"], "bottom")
     cdc = top.place_box(cdc_canvas, rl["bounds"].box.right + RISER_ROOM, tracks_top + kit.capm_to_met3)
     plate = cdc["bottom"].box
-    cdn = top.place_box(cdn_canvas, rg["bounds"].box.right + 2.0, plate.top + PLATE_GAP)
+    gap = plate_gap(kit)
+    cdn = top.place_box(cdn_canvas, rg["bounds"].box.right + 2.0, plate.top + gap)
     shared = (max(plate.left, cdn["bottom"].box.left), min(plate.right, cdn["bottom"].box.right))
     if shared[1] - shared[0] < COLUMN:
         raise RuntimeError("CDN no longer sits over CDC, whose plate brings it VSS")
-    top.box("met3", rect(shared[0], plate.top, shared[1], plate.top + PLATE_GAP))
+    top.box("met3", rect(shared[0], plate.top, shared[1], plate.top + gap))
     hook(top, rg["top"].box, cdn["top"].box)
     for cap in (cdn, cdc):
         router.obstacle(cap["bottom"].box, "VSS", kit.capm_to_met3)
 
     # VSS plate under the bias cell, with a column up the right past the tracks into CDC
     lowest = min(placed[name]["strip"].box.bottom for name in ("xdsn", "xdsp"))
-    under_diodes = min(ring.bottom, lowest - kit.wide_metal_space["met3"])
+    under_diodes = min(ring.bottom, lowest - wide_space(kit, "met3"))
     column = rect(ring.right + 1.0, 0, ring.right + 1.0 + COLUMN, plate.bottom + COLUMN)
     top.box("met3", rect(vss_spine[0], 0, ring.left, under_diodes))
     top.box("met3", rect(ring.left, 0, column.right, ring.bottom))
     top.box("met3", column)
     top.box("met3", rect(min(plate.right - COLUMN, column.left), plate.bottom, column.right, column.top))
     vias(top, "via2", rect(vss_spine[0], 0, vss_spine[1], under_diodes))
-    router.obstacle(column, "VSS", kit.wide_metal_space["met3"])
+    router.obstacle(column, "VSS", wide_space(kit, "met3"))
     x = top.snap(column.center().x)
     top.stack(square(x, router.tracks["above_VSS"]["y"]), "met3", "met4")
     router.extend("above_VSS", x)
@@ -537,12 +639,13 @@ def build(kit_name, sizes_path):
     # VDD plate in met5 over the bias cell and RL, clear of the LS plane
     # it stops short of CDC, whose top plate it would couple to VDD
     top.box("met5", rect(vdd_spine[0], 0, column.right, min(tracks_top, ls_plane.bottom - kit.met5_space)))
+    apart = kit.met5_space if kit.capm_plates[0] == "met5" else 0.0
     top.box("met5", rect(max(rl["bounds"].box.left - 0.5, ls_plane.right + kit.met5_space), ring.bottom,
-                         plate.left, rl["bounds"].box.top))
+                         plate.left - apart, rl["bounds"].box.top))
 
     # RD up the right of the VSS column, its VDD end on the met5 plate
     # RD damps CDV against the supply wires, so CDV's top plate reaches VDD only through it
-    wide = kit.wide_metal_space["met3"]
+    wide = wide_space(kit, "met3")
     rd_canvas = draw.poly_resistor(layout, kit, "rd", sizes["rd_w"], sizes["rd_l"])
     rd = top.place_box(rd_canvas, column.right + wide, 0, turns=3)
     vdd_end, vdv_end = rd["bottom"].box, rd["top"].box
@@ -556,7 +659,7 @@ def build(kit_name, sizes_path):
         raise RuntimeError("RD is too long for the VSS column to reach past it into CDV")
 
     # CDV beyond RD, its plate joined to the column above RD
-    cdv_canvas = draw.mim(layout, kit, "cdv", sizes["cdv_w"], sizes["cdv_l"])
+    cdv_canvas = capacitor(layout, kit, "cdv", sizes["cdv_w"], sizes["cdv_l"], "left")
     inset = cdv_canvas.pins["top"].box.left - cdv_canvas.bounds().left
     cdv = top.place_box(cdv_canvas, vdv_end.right + kit.capm_to_met3 - inset, 0)
     top.box("met4", rect(vdv_end.left, vdv_end.bottom, cdv["top"].box.left + 1.0, vdv_end.top))
@@ -598,7 +701,63 @@ def build(kit_name, sizes_path):
                             ("VDD", "met5", rect(vdd_spine[0], 0, vdd_spine[0] + PORT, 1.0))):
         top.pin_shape(metal, pin)
         top.label(metal, net, pin.center().x, pin.center().y)
+    if hasattr(kit, "slit_free"):
+        holes(top)
     return layout, top
+
+
+def holes(top):
+    """Flatten the block and cut a grid of holes in each metal wherever a slit_free square would fit in it. A
+    hole keeps HOLE of metal round it and clear of the cuts below and above, the labels and the MiM, and moves by up to HOLE_SHIFT um off
+    the grid to find such a place; the grid is fine enough that every square then holds a hole."""
+    kit, layout, cell = top.kit, top.layout, top.cell
+    cell.flatten(-1, True)
+    unit = layout.dbu
+
+    def region(layer):
+        if layer not in kit.layers:
+            return db.Region()
+        return db.Region(cell.begin_shapes_rec(top.index(layer))).merged()
+
+    def span(value):
+        return round(value / unit)
+
+    spared = region("dfpad") + region("diode")
+    plates = region("capm").sized(span(kit.plate_past_capm + HOLE))
+    labels = db.Region()
+    for metal in kit.metals:
+        texts = cell.shapes(layout.layer(kit.layers[metal][0], kit.label_datatype))
+        for text in texts.each():
+            point = text.text.trans.disp
+            labels.insert(db.Box(point.x - span(HOLE), point.y - span(HOLE), point.x + span(HOLE), point.y + span(HOLE)))
+    half = span(kit.slit_free / 2) - 1
+    side, pitch = span(HOLE), span(HOLE_PITCH)
+    for index, metal in enumerate(kit.metals):
+        drawn = region(metal)
+        exempt = spared + plates if metal in kit.capm_plates else spared
+        wide = (drawn - exempt).sized(-half).sized(half)
+        if wide.is_empty():
+            continue
+        keep = labels + region(kit.cuts[kit.metals[index - 1]] if index else "licon").sized(span(0.3))
+        if metal in kit.cuts:
+            keep += region(kit.cuts[metal]).sized(span(0.3))
+        inner = drawn.sized(-side)
+        box = wide.bbox()
+        cut = db.Region()
+        for x in range(box.left + pitch // 2, box.right, pitch):
+            for y in range(box.bottom + pitch // 2, box.top, pitch):
+                for dx, dy in sorted(((dx, dy) for dx in range(-HOLE_SHIFT, HOLE_SHIFT + 1)
+                                      for dy in range(-HOLE_SHIFT, HOLE_SHIFT + 1)), key=lambda step: abs(step[0]) + abs(step[1])):
+                    centre = (x + dx * side, y + dy * side)
+                    hole = db.Region(db.Box(centre[0] - side // 2, centre[1] - side // 2, centre[0] + side // 2, centre[1] + side // 2))
+                    if (hole - wide).is_empty() and (hole - inner).is_empty() and (hole & keep).is_empty() and (hole & exempt).is_empty():
+                        cut += hole
+                        break
+        left = drawn - cut
+        if not (left - exempt).sized(-half).sized(half).is_empty():
+            raise RuntimeError(f"{metal} holds a {kit.slit_free} um square that no hole can break")
+        cell.shapes(top.index(metal)).clear()
+        cell.shapes(top.index(metal)).insert(left)
 
 
 def gate_record(kit_name, sizes_path):

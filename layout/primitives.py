@@ -220,6 +220,7 @@ def pad(layout, kit, name, size, neck_width, neck_height, neck_y):
     canvas.box(top, tab)
     canvas.stack(tab, below, top)
     canvas.pins["pad"] = Pin(top, plate)
+    canvas.pins["opening"] = Pin("pad", opening)
     canvas.pins["neck"] = Pin(below, tab)
     return canvas
 
@@ -437,12 +438,16 @@ def rf_pair(layout, kit, name, fingers, finger_width, length1, length2, contacte
     # columns and the met2 bands
     # the drain band keeps to the middle, away from the G1 straps
     via_size, _, _, via_inset = kit.cut_rules["via1"]
+    least = max(2 * max(kit.cut_rules[cut][2:]) + kit.cut_rules[cut][0] for cut in ("via1", "via2", "via3"))
     cascode_band, band_space = 0.5, 0.4
+    if finger_width - 2 * margin - cascode_band - 2 * band_space < 2 * least:
+        # narrow fingers: the cascode band holds one row of via1, and the bands keep the wide-metal space
+        cascode_band = via_size + 2 * via_inset
+        band_space = max(kit.metal_space, kit.wide_metal_space["met2"])
     shared = finger_width - 2 * margin - cascode_band - 2 * band_space
     source_band = canvas.snap_down(shared / 2)
     drain = (margin + source_band + band_space, finger_width - margin - cascode_band - band_space)
     bands = {"S": (margin, margin + source_band), "D": drain, "C": (drain[1] + band_space, finger_width - margin)}
-    least = max(2 * max(kit.cut_rules[cut][2:]) + kit.cut_rules[cut][0] for cut in ("via1", "via2", "via3"))
     if min(bands["S"][1] - bands["S"][0], drain[1] - drain[0]) < least:
         raise ValueError(f"fingers of {finger_width} um leave no room for the source and drain bands")
     for net, (low, high) in bands.items():
@@ -537,8 +542,13 @@ def gate_record(kit, fingers, finger_width, near, depth, straps, drawn, risers):
     }
 
 
+def least_contacted(kit):
+    """The narrowest contacted region between two gates: a contact at its distance from both."""
+    return round(max(kit.licon + 2 * kit.licon_to_gate, kit.diff_past_gate), 4)
+
+
 def check_fingers(kit, name, contacted, length):
-    if contacted < max(kit.licon + 2 * kit.licon_to_gate, kit.diff_past_gate) - 1e-9:
+    if contacted < least_contacted(kit) - 1e-9:
         raise ValueError(f"{name}: contacted regions of {contacted} um are too narrow")
     if length < kit.poly_width - 1e-9:
         raise ValueError(f"{name}: length {length} is under {kit.poly_width}")
@@ -606,7 +616,9 @@ def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None
                         rect(middle - via_size / 2, via_inset, middle + via_size / 2, finger_width - via_inset))
             sources.append(column)
         else:
-            canvas.box("met1", column)
+            # a short drain column widens to the least area of met1
+            grow = max(0.0, canvas.snap_up(kit.met1_area / finger_width) - metal_width) / 2
+            canvas.box("met1", column.enlarged(grow, 0))
             top = column.top - via_inset
             canvas.box("via1", rect(middle - via_size / 2, top - via_size, middle + via_size / 2, top))
             canvas.box("met2", rect(middle - via_size / 2 - via_inset, top - via_size - via_inset, middle + via_size / 2 + via_inset, drain_bar[1]))

@@ -56,6 +56,9 @@ cut_rules = {
     "vmim": (0.42, 0.42, 0.36, 0.42),
 }
 
+# least area of Metal1 (M1.d)
+met1_area = 0.09
+
 # met1 and met2 space, taken beside lines of any width over short runs (M2.e)
 metal_space = 0.24
 
@@ -66,6 +69,12 @@ wide_metal_width = {"met1": 0.3, "met2": 0.39, "met3": 0.39, "met4": 0.39, "met5
 wide_metal_run = 1.0
 wider_metal = 10.0
 wider_metal_space = 0.6
+
+# Metal5 beside the wide planes of a block (Mn.f)
+met5_space = 0.6
+
+# metal wider than this both ways needs a slit (Slt.c); the MiM's plates, pads and diodes are exempt
+slit_free = 30.0
 
 # top metals: space (TM1.b, TM2.b), and beside TopMetal2 wider than 5 um over a run above 50 um (TM2.bR)
 top_metal_space = {"topmetal1": 1.64, "topmetal2": 2.0}
@@ -124,6 +133,11 @@ plate_past_capm = 0.6
 capm_past_via = 0.36
 capm_space = 0.6
 capm_to_topmetal1 = 0.6
+# other metal keeps this far from a capacitor's plates, which are wider than 10 um (Mn.f), with room to spare
+capm_to_met3 = 1.0
+
+# dantenna and dpantenna take w and l
+diode_parameters = ("w", "l")
 
 # pad: Passiv inside its TopMetal2 (Pas.c), least opening (Pad.aR), least length of a metal that leaves the
 # dfpad (Pad.fR), and least space from the opening to Activ (Pad.d1R). The last three are recommended rules,

@@ -48,6 +48,9 @@ cut_rules = {
     "via4": (0.80, 0.80, 0.19, 0.31),
 }
 
+# least area of met1
+met1_area = 0.083
+
 # met1 and met2 space
 metal_space = 0.14
 
@@ -107,6 +110,9 @@ capm_width = 1.0
 plate_past_capm = 0.14
 capm_past_via = 0.14
 capm_to_met3 = 1.34
+
+# the diodes' netlist parameters
+diode_parameters = ("area", "perim")
 
 # pad opening inside its met5
 pad_metal_past_opening = 2.0
