@@ -613,9 +613,11 @@ def build(kit_name, sizes_path):
     cdc = top.place_box(cdc_canvas, rl["bounds"].box.right + RISER_ROOM, tracks_top + kit.capm_to_met3)
     plate = cdc["bottom"].box
     gap = plate_gap(kit)
-    cdn = top.place_box(cdn_canvas, rg["bounds"].box.right + 2.0, plate.top + gap)
+    # a wide pair takes CDC so far right that CDN follows it
+    left = max(rg["bounds"].box.right + 2.0, plate.left + COLUMN - cdn_canvas.bounds().width())
+    cdn = top.place_box(cdn_canvas, left, plate.top + gap)
     shared = (max(plate.left, cdn["bottom"].box.left), min(plate.right, cdn["bottom"].box.right))
-    if shared[1] - shared[0] < COLUMN:
+    if shared[1] - shared[0] < COLUMN - 1e-6:
         raise RuntimeError("CDN no longer sits over CDC, whose plate brings it VSS")
     top.box("met3", rect(shared[0], plate.top, shared[1], plate.top + gap))
     hook(top, rg["top"].box, cdn["top"].box)
@@ -625,7 +627,9 @@ def build(kit_name, sizes_path):
     # VSS plate under the bias cell, with a column up the right past the tracks into CDC
     lowest = min(placed[name]["strip"].box.bottom for name in ("xdsn", "xdsp"))
     under_diodes = min(ring.bottom, lowest - wide_space(kit, "met3"))
-    column = rect(ring.right + 1.0, 0, ring.right + 1.0 + COLUMN, plate.bottom + COLUMN)
+    # past a wide pair, CDC lies right of the bias cell, and the column moves out to it
+    x = max(ring.right + 1.0, plate.right - COLUMN)
+    column = rect(x, 0, x + COLUMN, plate.bottom + COLUMN)
     top.box("met3", rect(vss_spine[0], 0, ring.left, under_diodes))
     top.box("met3", rect(ring.left, 0, column.right, ring.bottom))
     top.box("met3", column)
