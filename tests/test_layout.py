@@ -1,10 +1,13 @@
 import importlib.util
+import json
+import shutil
 import struct
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from kouzin import output
@@ -12,6 +15,10 @@ from kouzin import output
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LNA = ROOT / "layout" / "lna.py"
+SG13G2_SIZES = CASES / "lna_sg13g2_sizes.spice"
+
+sys.path.insert(0, str(ROOT / "layout"))
+import sg13g2  # noqa: E402
 
 # sizes files that layout/lna.py must refuse, and words its one line must hold
 BAD = [
@@ -74,6 +81,58 @@ def test_layout_carries_no_timestamp(tmp_path):
     dates = [payload for kind, payload in records(out.read_bytes()) if kind in (0x0102, 0x0502)]  # BGNLIB, BGNSTR
     assert len(dates) > 1
     assert all(payload == bytes(24) for payload in dates)
+
+
+# the SG13G2 block, from the draft sizes
+
+def test_sg13g2_layout_is_the_same_bytes_twice(tmp_path):
+    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
+    for out in (first, second):
+        done = run("sg13g2", "--sizes", SG13G2_SIZES, "--output", out)
+        assert done.returncode == 0, done.stderr
+        assert done.stdout.startswith(f"wrote {out}: lna_sg13g2, ")
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_sg13g2_labels_every_port_on_its_metal(tmp_path):
+    out = tmp_path / "lna.gds"
+    done = run("sg13g2", "--sizes", SG13G2_SIZES, "--output", out)
+    assert done.returncode == 0, done.stderr
+    layout = db.Layout()
+    layout.read(str(out))
+    top = layout.cell("lna_sg13g2")
+    assert top is not None and [cell.name for cell in layout.top_cells()] == ["lna_sg13g2"]
+    found = {}
+    for metal in sg13g2.metals:
+        number, datatype = sg13g2.layers[metal]
+        drawn = db.Region(top.begin_shapes_rec(layout.layer(number, datatype)))
+        for shape in top.shapes(layout.layer(number, sg13g2.label_datatype)).each():
+            point = shape.text.trans.disp
+            assert drawn.interacting(db.Region(db.Box(point, point).enlarged(1, 1))), f"{shape.text.string} off {metal}"
+            found.setdefault(shape.text.string, []).append(metal)
+    assert sorted(found) == ["LS", "RFIN", "RFOUT", "VDD", "VSS"]
+    assert found["RFIN"] == found["LS"] == ["topmetal2"]
+    assert all(len(metals) == 1 for metals in found.values())
+
+
+def test_sg13g2_passes_drc_and_lvs(tmp_path):
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    for name in ("lna_sg13g2.toml", "lna_sg13g2_standin.spice"):
+        shutil.copy(CASES / name, tmp_path / "tests" / "cases" / name)
+    done = run("sg13g2", "--sizes", SG13G2_SIZES, "--output", tmp_path / "build" / "gds" / "lna_sg13g2.gds")
+    assert done.returncode == 0, done.stderr
+    assert shutil.which("signoff"), "signoff is not on PATH"
+    done = subprocess.run(["signoff", "run", "tests/cases/lna_sg13g2.toml", "--only", "drc,lvs"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=1800)
+    text = done.stdout + done.stderr
+    report = tmp_path / "build" / "signoff" / "lna_sg13g2" / "report.json"
+    assert report.is_file(), text
+    checks = json.loads(report.read_text())["checks"]
+    assert done.returncode == 0, text
+    for check in ("drc", "lvs"):
+        assert checks[check]["status"] == "pass", text
+        assert checks[check]["items"], f"{check} judged nothing"
+    assert any(item["text"] == "28 devices and 5 ports match" for item in checks["lvs"]["items"]), text
 
 
 # faults, each in one line with nothing written

@@ -31,6 +31,8 @@ The Makefile builds with two scripts: `python -m kouzin.netlist SIZES RAW -o OUT
 
 `.venv/bin/python layout/probe.py [FILE]` draws one of each primitive on SG13G2 (by default into `build/gds/probe_sg13g2.gds`), and `signoff run tests/cases/probe_sg13g2.toml --only drc,lvs,pex` judges it against `tests/cases/probe_sg13g2.spice`; `tests/test_probe.py` runs both in a temporary folder.
 
+`.venv/bin/python layout/lna.py sg13g2 --sizes tests/cases/lna_sg13g2_sizes.spice` draws lna_sg13g2 from the draft sizes until `sizes/sg13g2.spice` exists; `tests/test_layout.py` holds it to signoff's DRC and to LVS against `tests/cases/lna_sg13g2_standin.spice`. Magic's extraction with wiring resistance crashes on its diodes, so it is extracted with capacitance only.
+
 KIT is `sky130` or `sg13g2`. `docs/equations.md` gives the figures of both kits.
 
 `kouzin match`, `kouzin ceiling` and `python -m kouzin.zin` also write what they print to a JSON file with `--json FILE`, in SI units named in each key (`cp_f`, `ls_h`, `s21_db`). These files, the characterisation JSON and every ngspice deck and its output go to a temporary name first and are renamed when complete, so a failed run leaves no half-written file. `--density` must lie inside the drain current per width that the kit's sweep covers, and the command prints the sweep's own figure at the chosen Vgs. `--cp` and `--ct` stop at 10 pF, `--ls` at 10 nH, `--current` at 50 mA, `--gm` at 1 S and `--rl` at 100 kohm.
