@@ -203,7 +203,7 @@ def capacitor(layout, kit, name, width, length, side):
     canvas = Canvas(layout, kit, name)
     pins = canvas.place(draw.mim(layout, kit, f"{name}_mim", width, length), 0, 0)
     plate, capm = pins["bottom"].box, pins["top"].box
-    bottom, top = kit.capm_plates
+    lower, upper = kit.capm_plates
     near, far = kit.wider_metal_space, kit.wider_metal_space + ISLAND
     # the band stays clear of met4 that comes to the island round the corners
     inset = min(2.0, (capm.height() if side == "left" else capm.width()) / 4)
@@ -221,9 +221,9 @@ def capacitor(layout, kit, name, width, length, side):
         band = rect(capm.right, capm.bottom + inset, plate.right, capm.top - inset)
     else:
         raise ValueError(f"{name}: no side {side!r} for the top plate's island")
-    canvas.box(top, lead)
-    canvas.stack(island, "met4", top)
-    canvas.stack(band, "met3", bottom)
+    canvas.box(upper, lead)
+    canvas.stack(island, "met4", upper)
+    canvas.stack(band, "met3", lower)
     sheet = canvas.box("met3", canvas.bounds())
     canvas.pins["top"] = Pin("met4", island)
     canvas.pins["bottom"] = Pin("met3", sheet)
@@ -436,7 +436,10 @@ def build(kit_name, sizes_path):
 
     # esd diodes in their rings
     diode = [sizes[f"esd_{parameter}"] for parameter in kit.diode_parameters]
-    area, perimeter = diode if kit.diode_parameters == ("area", "perim") else (diode[0] * diode[1], 2 * (diode[0] + diode[1]))
+    if kit.diode_parameters == ("area", "perim"):
+        area, perimeter = diode
+    else:
+        area, perimeter = diode[0] * diode[1], 2 * (diode[0] + diode[1])
     diodes = {}
     for name, kind in (("xdn", "n"), ("xdp", "p"), ("xdsn", "n"), ("xdsp", "p")):
         canvas = draw.diode_strip(layout, kit, name, kind, area, perimeter, "met3")
@@ -643,6 +646,7 @@ def build(kit_name, sizes_path):
     # VDD plate in met5 over the bias cell and RL, clear of the LS plane
     # it stops short of CDC, whose top plate it would couple to VDD
     top.box("met5", rect(vdd_spine[0], 0, column.right, min(tracks_top, ls_plane.bottom - kit.met5_space)))
+    # a bottom plate on met5 is VSS
     apart = kit.met5_space if kit.capm_plates[0] == "met5" else 0.0
     top.box("met5", rect(max(rl["bounds"].box.left - 0.5, ls_plane.right + kit.met5_space), ring.bottom,
                          plate.left - apart, rl["bounds"].box.top))
@@ -712,8 +716,9 @@ def build(kit_name, sizes_path):
 
 def holes(top):
     """Flatten the block and cut a grid of holes in each metal wherever a slit_free square would fit in it. A
-    hole keeps HOLE of metal round it and clear of the cuts below and above, the labels and the MiM, and moves by up to HOLE_SHIFT um off
-    the grid to find such a place; the grid is fine enough that every square then holds a hole."""
+    hole keeps HOLE of metal round it and clear of the cuts below and above, the labels and the MiM, and moves by
+    up to HOLE_SHIFT of its widths off the grid to find such a place; the grid is fine enough that every square
+    then holds a hole."""
     kit, layout, cell = top.kit, top.layout, top.cell
     cell.flatten(-1, True)
     unit = layout.dbu
@@ -747,14 +752,16 @@ def holes(top):
             keep += region(kit.cuts[metal]).sized(span(0.3))
         inner = drawn.sized(-side)
         box = wide.bbox()
+        steps = sorted(((dx, dy) for dx in range(-HOLE_SHIFT, HOLE_SHIFT + 1) for dy in range(-HOLE_SHIFT, HOLE_SHIFT + 1)),
+                       key=lambda step: abs(step[0]) + abs(step[1]))
         cut = db.Region()
         for x in range(box.left + pitch // 2, box.right, pitch):
             for y in range(box.bottom + pitch // 2, box.top, pitch):
-                for dx, dy in sorted(((dx, dy) for dx in range(-HOLE_SHIFT, HOLE_SHIFT + 1)
-                                      for dy in range(-HOLE_SHIFT, HOLE_SHIFT + 1)), key=lambda step: abs(step[0]) + abs(step[1])):
-                    centre = (x + dx * side, y + dy * side)
-                    hole = db.Region(db.Box(centre[0] - side // 2, centre[1] - side // 2, centre[0] + side // 2, centre[1] + side // 2))
-                    if (hole - wide).is_empty() and (hole - inner).is_empty() and (hole & keep).is_empty() and (hole & exempt).is_empty():
+                for dx, dy in steps:
+                    left, bottom = x + dx * side - side // 2, y + dy * side - side // 2
+                    hole = db.Region(db.Box(left, bottom, left + side, bottom + side))
+                    if ((hole - wide).is_empty() and (hole - inner).is_empty() and (hole & keep).is_empty()
+                            and (hole & exempt).is_empty()):
                         cut += hole
                         break
         left = drawn - cut
