@@ -140,10 +140,10 @@ BIAS = [
     ("mn1", "n", "mn_w", "mn_l", "mn1_nf", "ncore", "ncore", "VSS"),
     ("rb", "r", "rb_w", "rb_l", None, "nr", None, "VSS"),
     ("mn2", "n", "mn_w", "mn_l", "mn2_nf", "vbp", "ncore", "nr"),
-    ("mp2", "p", "mp_w", "mp_l", "1", "vbp", "vbp", "VDD"),
-    ("mp1", "p", "mp_w", "mp_l", "1", "ncore", "vbp", "VDD"),
-    ("mp4", "p", "mp_w", "mp_l", "1", "vbn", "vbp", "VDD"),
-    ("mp3", "p", "mp_w", "mp_l", "1", "vcas", "vbp", "VDD"),
+    ("mp2", "p", "mp_w", "mp_l", "mp_nf", "vbp", "vbp", "VDD"),
+    ("mp1", "p", "mp_w", "mp_l", "mp_nf", "ncore", "vbp", "VDD"),
+    ("mp4", "p", "mp_w", "mp_l", "mp_nf", "vbn", "vbp", "VDD"),
+    ("mp3", "p", "mp_w", "mp_l", "mp_nf", "vcas", "vbp", "VDD"),
     ("ms3", "p", "msp_w", "msp_l", "1", "st", "VSS", "VDD"),
     ("ms1", "n", "ms_w", "ms_l", "1", "vbp", "st", "VSS"),
     ("ms2", "n", "ms_w", "ms_l", "1", "st", "vcas", "VSS"),
@@ -151,6 +151,8 @@ BIAS = [
     ("rc", "r", "rc_w", "rc_l", None, "nc", None, "VSS"),
 ]
 LOW_VT = {"mp1", "mp2", "mp3", "mp4"}
+# sizes that a sizes file may leave out: the sky130 mirror has one finger
+DEFAULTS = {"mp_nf": 1.0}
 DRAWN = ("m1_nf", "m1_wf", "m1_l", "m2_nf", "m2_wf", "m2_l", "cex_w", "cex_l", "cc_w", "cc_l", "rp_w", "rp_l",
          "rl_w", "rl_l", "rg_w", "rg_l", "esd", "cdec_w", "cdec_l", "cdv_w", "cdv_l", "rd_w", "rd_l")
 FOLD = 20.0
@@ -184,6 +186,12 @@ def contacted(kit, preferred):
 def raised(kit):
     """The kit's MiM sits above the met3 and met4 that the block routes on."""
     return kit.capm_plates != ("met3", "met4")
+
+
+def plate_space(kit):
+    """The space that routes in met3 keep from a capacitor's bottom pin: the kit's rule where the pin is the plate,
+    and the wide-metal space from the met3 sheet under a raised MiM."""
+    return wide_space(kit, "met3") if raised(kit) else kit.capm_to_met3
 
 
 def plate_gap(kit):
@@ -384,6 +392,24 @@ def hook(top, head, capm):
     top.box("met4", rect(inside - STUB / 2, min(y, reach) - STUB / 2, inside + STUB / 2, max(y, reach) + STUB / 2))
 
 
+def hop(top, router, island, y_from, y_over):
+    """vcas from its track up into CDC's island where a wide bias cell runs the vbn track under it: met4 up to
+    the vbn track, met3 under it, and met4 on up. Returns the x used."""
+    space = 0.3
+    below = y_over - TRACK / 2 - space - STUB / 2
+    above = y_over + TRACK / 2 + space + STUB / 2
+    for x in sorted(router.steps(island.left + 1.0, island.right - 1.0), key=lambda x: -x):
+        run = rect(x - STUB / 2, below - STUB / 2, x + STUB / 2, above + STUB / 2)
+        if router.clear(run, "vcas"):
+            top.box("met4", rect(x - TRACK / 2, y_from, x + TRACK / 2, below))
+            top.stack(square(x, below), "met3", "met4")
+            router.metal3(run, "vcas")
+            top.stack(square(x, above), "met3", "met4")
+            top.box("met4", rect(x - TRACK / 2, above, x + TRACK / 2, island.bottom + 0.5))
+            return x
+    raise RuntimeError("vcas finds no way across the vbn track into CDC")
+
+
 def strap(top, layer, x0, x1, y, width=0.8):
     return top.box(layer, rect(x0, y - width / 2, x1, y + width / 2))
 
@@ -403,12 +429,12 @@ def needed(kit):
         names += [f"esd_{parameter}" for parameter in kit.diode_parameters] if name == "esd" else [name]
     for _, _, *values, _, _, _ in BIAS:
         names += [value for value in values if value is not None and value.isidentifier()]
-    return list(dict.fromkeys(names))
+    return [name for name in dict.fromkeys(names) if name not in DEFAULTS]
 
 
 def build(kit_name, sizes_path):
     kit = importlib.import_module(kit_name)
-    sizes = sizes_file.read(sizes_path)
+    sizes = DEFAULTS | sizes_file.read(sizes_path)
     missing = [name for name in needed(kit) if name not in sizes]
     if missing:
         raise sizes_file.SizesError(f"{sizes_path} sets no {', '.join(missing)}")
@@ -486,7 +512,7 @@ def build(kit_name, sizes_path):
     plate, capm = cex["bottom"].box, cex["top"].box
     top.box("met3", rect(plate.left, ls_bus[0], plate.right, plate.bottom))
     top.box("met4", rect(capm.left, capm.top, capm.right, gate_bus[1]))
-    router.obstacle(plate, "LS", kit.capm_to_met3)
+    router.obstacle(plate, "LS", plate_space(kit))
 
     # LS to the source band
     # met4 and met5 planes run from the pad under the pair and up over the source band, so that no via stack or
@@ -559,7 +585,7 @@ def build(kit_name, sizes_path):
     cc_canvas = capacitor(layout, kit, "cc", sizes["cc_w"], sizes["cc_l"], "bottom")
     cc = top.place_box(cc_canvas, rp["bounds"].box.right + 2.0, rfin_bus[0])
     plate, capm = cc["bottom"].box, cc["top"].box
-    router.obstacle(plate, "RFIN", kit.capm_to_met3)
+    router.obstacle(plate, "RFIN", plate_space(kit))
     top.box("met3", rect(rfin_neck.left, rfin_bus[0], plate.left, rfin_bus[1]))
     router.obstacle(rect(rfin_neck.left, rfin_bus[0], plate.left, rp["bottom"].box.top), "RFIN")
 
@@ -625,7 +651,7 @@ def build(kit_name, sizes_path):
     top.box("met3", rect(shared[0], plate.top, shared[1], plate.top + gap))
     hook(top, rg["top"].box, cdn["top"].box)
     for cap in (cdn, cdc):
-        router.obstacle(cap["bottom"].box, "VSS", kit.capm_to_met3)
+        router.obstacle(cap["bottom"].box, "VSS", plate_space(kit))
 
     # VSS plate under the bias cell, with a column up the right past the tracks into CDC
     lowest = min(placed[name]["strip"].box.bottom for name in ("xdsn", "xdsp"))
@@ -672,7 +698,7 @@ def build(kit_name, sizes_path):
     cdv = top.place_box(cdv_canvas, vdv_end.right + kit.capm_to_met3 - inset, 0)
     top.box("met4", rect(vdv_end.left, vdv_end.bottom, cdv["top"].box.left + 1.0, vdv_end.top))
     top.box("met3", rect(column.right, bridge, cdv["bottom"].box.left, column.top))
-    router.obstacle(cdv["bottom"].box, "VSS", kit.capm_to_met3)
+    router.obstacle(cdv["bottom"].box, "VSS", plate_space(kit))
 
     # RL's VDD end and the VDD spine up to the plate
     head = rl["bottom"].box
@@ -694,8 +720,11 @@ def build(kit_name, sizes_path):
     router.extend("above_vbn", x_vbn)
     top.box("met4", rect(x_vbn - TRACK / 2, vbn["y"], x_vbn + TRACK / 2, cdn["top"].box.bottom + 0.5))
     x_vcas = top.snap(cdc["top"].box.right - 1.0 - TRACK / 2)
+    if vbn["low"] - PITCH < x_vcas < vbn["high"] + PITCH:
+        x_vcas = hop(top, router, cdc["top"].box, vcas["y"], vbn["y"])
+    else:
+        top.box("met4", rect(x_vcas - TRACK / 2, vcas["y"], x_vcas + TRACK / 2, cdc["top"].box.bottom + 0.5))
     router.extend("above_vcas", x_vcas)
-    top.box("met4", rect(x_vcas - TRACK / 2, vcas["y"], x_vcas + TRACK / 2, cdc["top"].box.bottom + 0.5))
 
     router.draw_tracks()
 

@@ -133,8 +133,9 @@ plate_past_capm = 0.6
 capm_past_via = 0.36
 capm_space = 0.6
 capm_to_topmetal1 = 0.6
-# other metal keeps this far from a capacitor's plates, which are wider than 10 um (Mn.f), with room to spare
-capm_to_met3 = 1.0
+# other metal keeps this far from a capacitor's plates, which are wider than 10 um (Mn.f), with room for a
+# via landing between the plates and a track
+capm_to_met3 = 1.5
 
 # dantenna and dpantenna take w and l
 diode_parameters = ("w", "l")

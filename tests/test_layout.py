@@ -15,7 +15,7 @@ from kouzin import output
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LNA = ROOT / "layout" / "lna.py"
-SG13G2_SIZES = CASES / "lna_sg13g2_sizes.spice"
+SG13G2_SIZES = CASES / "lna_sg13g2_draft_sizes.spice"
 
 sys.path.insert(0, str(ROOT / "layout"))
 import sg13g2  # noqa: E402

@@ -1,7 +1,7 @@
 kind = "analog"
 kit = "ihp-sg13g2"
 
-# drawn by layout/lna.py from tests/cases/lna_sg13g2_sizes.spice
+# drawn by layout/lna.py from tests/cases/lna_sg13g2_draft_sizes.spice
 [[cell]]
 name = "lna_sg13g2"
 layout = "build/gds/lna_sg13g2.gds"

@@ -1,4 +1,4 @@
-* lna_sky130's connectivity with SG13G2 devices at the sizes of tests/cases/lna_sg13g2_sizes.spice, standing in
+* lna_sky130's connectivity with SG13G2 devices at the sizes of tests/cases/lna_sg13g2_draft_sizes.spice, standing in
 * for the netlist of xschem/sg13g2/lna_sg13g2.sch
 .subckt lna_sg13g2 RFIN LS RFOUT VDD VSS
 XM1 cas gate LS VSS sg13_lv_nmos w=60u l=0.13u ng=30

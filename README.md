@@ -31,7 +31,7 @@ The Makefile builds with two scripts: `python -m kouzin.netlist SIZES RAW -o OUT
 
 `.venv/bin/python layout/probe.py [FILE]` draws one of each primitive on SG13G2 (by default into `build/gds/probe_sg13g2.gds`), and `signoff run tests/cases/probe_sg13g2.toml --only drc,lvs,pex` judges it against `tests/cases/probe_sg13g2.spice`; `tests/test_probe.py` runs both in a temporary folder.
 
-`.venv/bin/python layout/lna.py sg13g2 --sizes tests/cases/lna_sg13g2_sizes.spice` draws lna_sg13g2 from the draft sizes until `sizes/sg13g2.spice` exists; `tests/test_layout.py` holds it to signoff's DRC and to LVS against `tests/cases/lna_sg13g2_standin.spice`. Magic's extraction with wiring resistance crashes on its diodes, so it is extracted with capacitance only.
+`.venv/bin/python layout/lna.py sg13g2 --sizes tests/cases/lna_sg13g2_draft_sizes.spice` draws lna_sg13g2 from the draft sizes until `sizes/sg13g2.spice` exists; `tests/test_layout.py` holds it to signoff's DRC and to LVS against `tests/cases/lna_sg13g2_standin.spice`. Magic's extraction with wiring resistance crashes on its diodes, so it is extracted with capacitance only.
 
 KIT is `sky130` or `sg13g2`. `docs/equations.md` gives the figures of both kits.
 
