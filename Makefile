@@ -5,13 +5,17 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 KITS := sky130
-NETLISTS := $(foreach kit,$(KITS),build/netlist/lna_$(kit).spice)
+# kits whose schematic is netlisted, ahead of their layout and signoff; a kit's netlist takes its numbers once
+# kouzin size has written sizes/KIT.spice
+NETLIST_KITS := sky130 sg13g2
+NETLISTS := $(foreach kit,$(NETLIST_KITS),build/netlist/lna_$(kit).raw.spice \
+                $(if $(wildcard sizes/$(kit).spice),build/netlist/lna_$(kit).spice))
 LAYOUTS := $(foreach kit,$(KITS),build/gds/lna_$(kit).gds)
 REBUILT := $(foreach kit,$(KITS),build/rebuilt/sizes/$(kit).spice)
 
 .PHONY: all kits install netlist layout rebuilt signoff pytest test clean
 
-KIT_FOLDERS := sky130A/libs.tech/xschem sky130A/libs.tech/ngspice ihp-sg13g2/libs.tech/ngspice
+KIT_FOLDERS := sky130A/libs.tech/xschem sky130A/libs.tech/ngspice ihp-sg13g2/libs.tech/ngspice ihp-sg13g2/libs.tech/xschem
 
 all: kits install netlist layout signoff
 
@@ -30,11 +34,17 @@ $(VENV)/.installed: pyproject.toml
 
 netlist: $(NETLISTS)
 
+# each kit's xschem start-up file
+XSCHEMRC_sky130 := xschem/xschemrc
+XSCHEMRC_sg13g2 := xschem/sg13g2/xschemrc
+
 # xschem writes the netlist with the sizes as expressions, and kouzin puts in the numbers
 .SECONDEXPANSION:
-build/netlist/lna_%.spice: xschem/$$*/lna_$$*.sch xschem/$$*/lna_$$*.sym xschem/xschemrc sizes/%.spice kouzin/netlist.py kouzin/sizes.py kouzin/output.py | kits
+build/netlist/lna_%.raw.spice: xschem/$$*/lna_$$*.sch xschem/$$*/lna_$$*.sym $$(XSCHEMRC_$$*) | kits
 	mkdir -p build/netlist "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N lna_$*.raw.spice xschem/$*/lna_$*.sch
+	xschem -n -s -q -x --rcfile $(XSCHEMRC_$*) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist -N lna_$*.raw.spice xschem/$*/lna_$*.sch
+
+build/netlist/lna_%.spice: build/netlist/lna_%.raw.spice sizes/%.spice kouzin/netlist.py kouzin/sizes.py kouzin/output.py
 	$(PYTHON) -m kouzin.netlist sizes/$*.spice build/netlist/lna_$*.raw.spice -o $@
 
 layout: $(LAYOUTS)

@@ -6,12 +6,11 @@ from pathlib import Path
 
 from kouzin import netlist, output, spice
 from kouzin.characterise import deck_text, read, report
-from kouzin.kits import kit as find_kit
+from kouzin.kits import kit as find_kit, kits
 from kouzin.spice import SpiceError
 
 root = Path(__file__).resolve().parent.parent
 
-PASSIVES = ("low", "typ", "high")
 PROCESS_ORDER = ("tt", "ss", "ff", "sf", "fs")
 REFERENCE_PROCESS = "tt"
 REFERENCE_CELSIUS = 27.0
@@ -28,12 +27,18 @@ WORKERS_MOST = 16
 INPUT = "xm1"
 REFERENCE = "xmn1"
 FIGURES = ("vds", "vdsat", "id", "gm")
+TRANSISTOR_MODELS = {model for kit in kits.values() for model in (kit.nmos, kit.pmos, kit.mirror_pmos)}
 
 # the start-up devices are switches, on or off, so their headroom is not judged
 STARTUP_PREFIX = "xms"
 
+# each block's passive corners from low to high resistance, and its models' names of the figures
 blocks = {"sky130": {"name": "lna_sky130", "board": root / "benches" / "sky130" / "board.spice",
-                     "prefix": "m"}}
+                     "prefix": "m", "passives": ("low", "typ", "high"),
+                     "figures": {"vds": "vds", "vdsat": "vdsat", "id": "id", "gm": "gm"}},
+          "sg13g2": {"name": "lna_sg13g2", "board": root / "benches" / "sg13g2" / "board.spice",
+                     "prefix": "n", "passives": ("bcs", "typ", "wcs"),
+                     "figures": {"vds": "vds", "vdsat": "vdss", "id": "ids", "gm": "gm"}}}
 
 
 class InputError(ValueError):
@@ -55,9 +60,9 @@ def transistors(text):
         words = line.split()
         if len(words) < 6 or not words[0].lower().startswith("x"):
             continue
-        model = words[5]
-        if "fet" in model.lower():
-            found.append((words[0].lower(), model.lower()))
+        model = words[5].lower()
+        if model in TRANSISTOR_MODELS:
+            found.append((words[0].lower(), model))
     names = [name for name, _ in found]
     for needed in (INPUT, REFERENCE):
         if needed not in names:
@@ -83,7 +88,7 @@ def combinations(kit, processes=None):
     temperatures = [float(value) for value in kit.temperatures()]
     if not temperatures:
         raise InputError(f"{kit.limits} names no temperature")
-    return [(process, res, vdd, temperature) for process in processes for res in PASSIVES
+    return [(process, res, vdd, temperature) for process in processes for res in block(kit.name)["passives"]
             for vdd in supplies for temperature in temperatures]
 
 
@@ -94,11 +99,11 @@ def probe(prefix, instance, model, figure):
 
 
 def control(kit_name, devices):
-    prefix = block(kit_name)["prefix"]
+    found = block(kit_name)
     lines = ["op", *report("idd", "-i(vsupply)")]
     for instance, model in devices:
         for figure in FIGURES:
-            lines += report(f"{figure}_{instance}", probe(prefix, instance, model, figure))
+            lines += report(f"{figure}_{instance}", probe(found["prefix"], instance, model, found["figures"][figure]))
     return lines
 
 
@@ -382,7 +387,7 @@ def main(argv=None):
                     epilog=f"It exits 1 when the gm of M1 spreads more than {GM_SPREAD_MOST:g} times, the supply "
                            f"current passes {CURRENT_MOST_A * 1e3:g} mA or a transistor outside the start-up path "
                            f"has less than {HEADROOM_LEAST_V * 1e3:g} mV over vdsat.")
-    parser.add_argument("kit", metavar="KIT", help="sky130")
+    parser.add_argument("kit", metavar="KIT", help=", ".join(sorted(blocks)))
     parser.add_argument("--sizes", metavar="FILE", type=Path, help="sizes file (default: sizes/KIT.spice)")
     parser.add_argument("--netlist", metavar="FILE", type=Path,
                         help="xschem netlist of the block (default: build/netlist/lna_KIT.raw.spice)")

@@ -14,6 +14,8 @@ RAW = root / "build" / "netlist" / "lna_sky130.raw.spice"
 SIZES = root / "sizes" / "sky130.spice"
 NMOS = "sky130_fd_pr__nfet_01v8"
 READ_DEVICES = [("xm1", NMOS), ("xmn1", NMOS)]
+SG13G2_SIZES = CASES / "lna_sg13g2_sizes.spice"
+SG13G2_REFERENCE = CASES / "lna_sg13g2_reference.spice"
 JUDGED = [("xm1", NMOS), ("xmn1", NMOS), ("xms1", NMOS)]
 
 
@@ -165,7 +167,8 @@ def test_worst_at_a_locked_corner_proposes_nothing(kit):
 
 @pytest.mark.parametrize("arguments, message", [
     (["nokit"], "unknown kit 'nokit'"),
-    (["sg13g2"], "no block of sg13g2"),
+    (["sg13g2", "--netlist", "absent.spice"], "netlist absent.spice is missing"),
+    (["sg13g2", "--sizes", "absent.spice", "--netlist", str(SG13G2_REFERENCE)], "absent.spice"),
     (["sky130", "--sizes", "absent.spice"], "absent.spice"),
     (["sky130", "--netlist", "absent.spice"], "netlist absent.spice is missing"),
     (["sky130", "--workers", "0"], "workers must be"),
@@ -206,3 +209,36 @@ def test_typical_point_matches_the_rf_bench(tmp_path, kit, block):
     other = read(spice.run(deck, tmp_path / "rf", "sky130"), ["idd", "gm"])
     assert found["idd_a"] == pytest.approx(other["idd"], rel=1e-6)
     assert found["m1_gm_s"] == pytest.approx(other["gm"], rel=1e-6)
+
+
+# sg13g2
+
+def test_sg13g2_grid_takes_its_own_passives():
+    kit = find_kit("sg13g2")
+    combinations = bias.combinations(kit)
+    assert len(combinations) == 3 * 3 * 3 * 3
+    assert {combination[1] for combination in combinations} == {"bcs", "typ", "wcs"}
+    assert {combination[2] for combination in combinations} == {1.08, 1.2, 1.32}
+    locked = bias.locked_points([point(*combination) for combination in combinations], kit.corners(),
+                                kit.temperatures())
+    assert len(locked) == len(kit.corners()) * len(kit.temperatures())
+
+
+def test_sg13g2_block_reads_its_transistors():
+    devices = bias.transistors(netlist.resolve(SG13G2_SIZES, SG13G2_REFERENCE))
+    assert len(devices) == 13
+    assert {model for _, model in devices} == {"sg13_lv_nmos", "sg13_lv_pmos"}
+    assert bias.probe("n", "xm1", "sg13_lv_nmos", "gm") == "@n.xdut.xm1.nsg13_lv_nmos[gm]"
+
+
+def test_sg13g2_typical_point(tmp_path):
+    kit = find_kit("sg13g2")
+    circuit = netlist.resolve(SG13G2_SIZES, SG13G2_REFERENCE)
+    devices = bias.transistors(circuit)
+    found = bias.run_point(kit, circuit, SG13G2_SIZES, devices, ("tt", "typ", 1.2, 27.0), tmp_path)
+    assert found["m1_id_a"] == pytest.approx(1.487e-3, rel=0.01)
+    assert found["m1_gm_s"] == pytest.approx(14.10e-3, rel=0.01)
+    assert found["idd_a"] == pytest.approx(1.732e-3, rel=0.01)
+    assert found["reference_a"] == pytest.approx(62.5e-6, rel=0.01)
+    m1 = found["devices"]["xm1"]
+    assert m1["vds_v"] > m1["vdsat_v"] > 0

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -7,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from kouzin import netlist
+from kouzin.sizes import read as read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -241,3 +243,69 @@ def test_schematic_matches_reference(tmp_path):
         assert drawn[name][1] == model, name
         assert drawn[name][0] == nodes, name
         assert {key: drawn[name][2][key] for key in size} == pytest.approx(size), name
+
+
+# the sg13g2 schematic
+
+SG13G2_SIZES = CASES / "lna_sg13g2_sizes.spice"
+SG13G2_REFERENCE = CASES / "lna_sg13g2_reference.spice"
+# sizes that kouzin size chooses, the rest are kept in sizes/sg13g2.fixed
+CHOSEN = {"m1_nf", "m1_wf", "m2_nf", "m2_wf", "cex_w", "cex_l", "rl_w", "rl_l", "rb_w", "lg_nh", "ls_nh"}
+
+
+@pytest.fixture(scope="module")
+def sg13g2_raw(tmp_path_factory):
+    xschem = shutil.which("xschem")
+    if xschem is None:
+        pytest.fail("xschem is not on PATH, so the schematic cannot be netlisted")
+    folder = tmp_path_factory.mktemp("sg13g2")
+    (folder / "home" / ".xschem").mkdir(parents=True)
+    command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", "xschem/sg13g2/xschemrc",
+               "--tcl", "set top_is_subckt 1; set undo_type memory",
+               "-o", str(folder), "-N", "lna_sg13g2.raw.spice", "xschem/sg13g2/lna_sg13g2.sch"]
+    done = subprocess.run(command, cwd=ROOT, env=dict(os.environ, HOME=str(folder / "home")),
+                          capture_output=True, text=True, timeout=300)
+    raw = folder / "lna_sg13g2.raw.spice"
+    assert done.returncode == 0 and raw.exists(), done.stdout + done.stderr
+    return raw
+
+
+def test_sg13g2_schematic_matches_reference(sg13g2_raw):
+    ports, drawn = devices(netlist.resolve(SG13G2_SIZES, sg13g2_raw))
+    reference_ports, reference = devices(netlist.resolve(SG13G2_SIZES, SG13G2_REFERENCE))
+    assert ports == reference_ports == ["lna_sg13g2", "RFIN", "LS", "RFOUT", "VDD", "VSS"]
+    assert sorted(drawn) == sorted(reference)
+    for name, (nodes, model, size) in reference.items():
+        assert drawn[name][1] == model, name
+        assert drawn[name][0] == nodes, name
+        assert {key: drawn[name][2][key] for key in size} == pytest.approx(size), name
+
+
+def test_sg13g2_rf_variant_on_m1_alone(sg13g2_raw):
+    _, drawn = devices(netlist.resolve(SG13G2_SIZES, sg13g2_raw))
+    assert [name for name, (_, _, size) in drawn.items() if size.get("rfmode") == 1] == ["xm1"]
+    gate = drawn["xm1"][0][1]
+    gates = [name for name, (nodes, model, _) in drawn.items() if model.startswith("sg13_lv_") and nodes[1] == gate]
+    assert gates == ["xm1"]
+
+
+def test_sg13g2_sizes_come_from_the_sizes_file(sg13g2_raw):
+    names = read_sizes(SG13G2_SIZES)
+    used = set()
+    for line in sg13g2_raw.read_text().splitlines():
+        if not line.startswith("X"):
+            continue
+        for key, text in netlist.tokens(line)[1:]:
+            if key and key.lower() in ("w", "l", "ng"):
+                assert text.startswith("{") or (key == "ng" and text == "1"), f"{line.split()[0]}: {key}={text}"
+                used |= set(re.findall(r"(?<![\w.])[a-z_]\w*", text.lower()))
+    assert used <= set(names)
+    fixed = read_sizes(ROOT / "sizes" / "sg13g2.fixed")
+    assert set(fixed) == (used | {"wire_mm"}) - CHOSEN
+    assert (ROOT / "sizes" / "sg13g2.fixed").read_text().startswith("* ")
+
+
+def test_sg13g2_diodes_hold_the_pad_diodes_area_and_perimeter():
+    fixed = read_sizes(ROOT / "sizes" / "sg13g2.fixed")
+    assert fixed["esd_w"] * fixed["esd_l"] >= 35
+    assert 2 * (fixed["esd_w"] + fixed["esd_l"]) >= 58 - 1e-9
