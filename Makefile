@@ -4,12 +4,8 @@ VENV_PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-KITS := sky130
-# kits whose schematic is netlisted, ahead of their layout and signoff; a kit's netlist takes its numbers once
-# kouzin size has written sizes/KIT.spice
-NETLIST_KITS := sky130 sg13g2
-NETLISTS := $(foreach kit,$(NETLIST_KITS),build/netlist/lna_$(kit).raw.spice \
-                $(if $(wildcard sizes/$(kit).spice),build/netlist/lna_$(kit).spice))
+KITS := sky130 sg13g2
+NETLISTS := $(foreach kit,$(KITS),build/netlist/lna_$(kit).spice)
 LAYOUTS := $(foreach kit,$(KITS),build/gds/lna_$(kit).gds)
 REBUILT := $(foreach kit,$(KITS),build/rebuilt/sizes/$(kit).spice)
 

@@ -23,8 +23,10 @@ bias_defaults = {
     "sky130": {"mp_w": 20.0, "mp_l": 2.0, "mn_w": 20.0, "mn_l": 1.0, "mn1_nf": 2, "mn2_nf": 8,
                "rb_w": 1.15, "rb_l": 2.0, "start_w": 1.0, "start_l": 0.5,
                "pull_w": 0.42, "pull_l": 8.0},
+    # the cell's core sits near 0.26 V, where a 1 um start-up switch leaves its node high and the cell
+    # runs at twice its current, so the switch is 10 um wide
     "sg13g2": {"mp_w": 10.0, "mp_l": 1.0, "mn_w": 10.0, "mn_l": 1.0, "mn1_nf": 2, "mn2_nf": 8,
-               "rb_w": 1.0, "rb_l": 5.0, "start_w": 1.0, "start_l": 0.5,
+               "rb_w": 1.0, "rb_l": 5.0, "start_w": 10.0, "start_l": 0.5,
                "pull_w": 0.3, "pull_l": 8.0},
 }
 
@@ -303,10 +305,11 @@ def area_perimeter_split(area_a, perimeter_a, value_a, area_b, perimeter_b, valu
 def bias_cell_bench(kit, vdd, sizes):
     """nmos-referenced beta multiplier: MN1 diode, MN2 wider with RB in its source, pmos 1:1 mirror."""
     first, second = int(sizes["mn1_nf"]), int(sizes["mn2_nf"])
+    mirror = int(sizes.get("mp_nf", 1))
     return [
         f"vsupply vdd 0 dc {vdd:g}",
-        kit.mos("mp1", "ncore", "vbp", "vdd", "vdd", kit.mirror_pmos, sizes["mp_w"], sizes["mp_l"]),
-        kit.mos("mp2", "vbp", "vbp", "vdd", "vdd", kit.mirror_pmos, sizes["mp_w"], sizes["mp_l"]),
+        kit.mos("mp1", "ncore", "vbp", "vdd", "vdd", kit.mirror_pmos, sizes["mp_w"] * mirror, sizes["mp_l"], mirror),
+        kit.mos("mp2", "vbp", "vbp", "vdd", "vdd", kit.mirror_pmos, sizes["mp_w"] * mirror, sizes["mp_l"], mirror),
         "vsense ncore sense dc 0",
         kit.mos("mn1", "sense", "ncore", "0", "0", kit.nmos, sizes["mn_w"] * first, sizes["mn_l"], first),
         kit.mos("mn2", "vbp", "ncore", "nr", "0", kit.nmos, sizes["mn_w"] * second, sizes["mn_l"], second),

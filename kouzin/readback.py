@@ -394,8 +394,11 @@ def operating_point(kit, extraction, pair, folder):
     probes = sorted({node for finger in devices for node in (finger.gate, finger.source, finger.drain)})
     labels = {node: f"node_{index}" for index, node in enumerate(probes)}
     control = ["op"]
+    # a node that is a port of the extraction is the bench's own net there
     for node, label in labels.items():
-        control += characterise.report(label, f"v(xdut.{node.lower()})")
+        outer = places.get(node)
+        probe = "0" if outer == "0" else f"v({outer})" if outer else f"v(xdut.{node.lower()})"
+        control += characterise.report(label, probe)
     for index, finger in enumerate(devices):
         probe = f"@{kit.probe_prefix}.xdut.{finger.name.lower()}.{kit.probe_prefix}{finger.model}[{kit.probe_current}]"
         control += characterise.report(f"id_{index}", probe)

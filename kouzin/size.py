@@ -21,7 +21,8 @@ NF_LIMIT_DB = 4.0
 # search grids, drawn parts and the bias cell's first guess, for each kit
 # sky130: the op of the zin bench has M1 at 2.49 mA in 40 fingers while MN1 carries 73 uA, and the cell's
 # own branches draw 0.24 mA, so a finger takes 0.85 of the reference current and the cell 3.3 times it
-# sg13g2: the block's cell at tt and 27 C (python -m kouzin.bias sg13g2)
+# sg13g2: the block's cell at tt and 27 C (python -m kouzin.bias sg13g2), where an M1 finger carries 0.81 of
+# MR's current and the cell 3.9 times it; the cold headroom of M1 holds to about 25 uA/um at tt
 E12 = (1.0, 1.2, 1.5, 1.8, 2.2, 2.7, 3.3, 3.9, 4.7, 5.6, 6.8, 8.2)
 CEX_F = tuple(np.linspace(20e-15, 420e-15, 41))
 CEX_SIDES_UM = (2.0, 8.0)
@@ -39,13 +40,13 @@ SETTINGS = {
         "mirror_ratio": 0.85, "cell_branches": 3.3,
     },
     "sg13g2": {
-        "densities_a_per_m": (10.0, 15.0, 20.0, 27.0, 33.0, 40.0, 50.0, 60.0, 75.0, 90.0, 110.0, 130.0),
+        "densities_a_per_m": (8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 22.0, 25.0),
         "fingers": tuple(range(16, 121, 4)),
         "ls_nh": tuple(round(1.0 + 0.1 * step, 1) for step in range(11)),
         "headroom_drop_v": 0.35,
         "rl_width_um": 4.0, "rl_lengths_um": (1.0, 4.0),
-        "rb_start_w_um": 1.0, "rb_widths_um": (0.5, 20.0),
-        "mirror_ratio": 0.85, "cell_branches": 3.3,
+        "rb_start_w_um": 1.6, "rb_widths_um": (0.5, 20.0),
+        "mirror_ratio": 0.81, "cell_branches": 3.9,
     },
 }
 
@@ -347,6 +348,8 @@ def size(kit_name, folder, fixed_path, parasitics_path, raw_path=None):
     # first round on the cell's own ratios, the second on the block's at the first round's sizes
     cell = {"mn_w": fixed["mn_w"], "mn_l": fixed["mn_l"], "mn1_nf": fixed["mn1_nf"], "mn2_nf": fixed["mn2_nf"],
             "mp_w": fixed["mp_w"], "mp_l": fixed["mp_l"], "rb_w": own["rb_start_w_um"], "rb_l": fixed["rb_l"]}
+    if "mp_nf" in fixed:
+        cell["mp_nf"] = fixed["mp_nf"]
     ratios = cell_ratios(kit, folder / "bias_0", cell)
     sweeps = {}
     for round_ in range(PASSES):

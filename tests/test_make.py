@@ -34,10 +34,10 @@ def test_pending_list_is_printed_before_signoff_runs():
     assert commands.index("cat signoff/pending") < commands.index("signoff run")
 
 
-def test_sg13g2_is_netlisted_with_its_own_rc_and_not_yet_drawn():
+def test_both_kits_are_netlisted_drawn_and_signed_off():
     netlisted = make("-n", "-B", "build/netlist/lna_sg13g2.raw.spice").stdout
     assert "--rcfile xschem/sg13g2/xschemrc" in netlisted and "xschem/sg13g2/lna_sg13g2.sch" in netlisted
     assert "-N lna_sg13g2.raw.spice" in make("-n", "-B", "netlist").stdout
     signed = make("-n", "-B", "signoff").stdout
-    assert "for kit in sky130;" in signed
-    assert "lna_sg13g2.gds" not in signed and "rebuilt/sizes/sg13g2" not in signed
+    assert "for kit in sky130 sg13g2;" in signed
+    assert "layout/lna.py sg13g2" in signed and "rebuilt/sizes/sg13g2" in signed

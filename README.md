@@ -2,7 +2,7 @@
 
 kouzin sizes, draws and signs off one narrow-band LNA topology on two open PDKs: an inductively degenerated cascode common-source stage whose input is matched to 50 ohm through its own ESD diodes and pad. The builds are lna_sky130 (SKY130, 2.4 GHz, 1.8 V) and lna_sg13g2 (IHP SG13G2, 5.25 GHz, 1.2 V). The product is the Python package kouzin together with the blocks it sizes, each with its sizes file, schematic, layout, benches and sign-off configuration.
 
-lna_sky130 is sized by `kouzin size` from the parasitics that `kouzin readback` takes from its extraction, and signoff extracts it with wiring resistance and feeds its supply through bondwires. It still misses S11 and S21 at some corners. The design equations, the device characterisation of both kits and the zin comparison are code. The SG13G2 schematic and its bias cell are drawn ([Sizing of lna_sg13g2](docs/sizing-sg13g2.md)), while its sizes, layout and most benches are not built yet. `signoff/pending` lists every open item, and CI prints it.
+lna_sky130 is sized by `kouzin size` from the parasitics that `kouzin readback` takes from its extraction, and signoff extracts it with wiring resistance and feeds its supply through bondwires. It still misses S11 and S21 at some corners. The design equations, the device characterisation of both kits and the zin comparison are code. lna_sg13g2 is sized by `kouzin size`, drawn, and signed off in CI with capacitance only, because Magic's resistance extraction fails on its diodes. It misses S11, S21 and NF by far; S21 is out of reach with its pad and diode capacitance ([Sizing of lna_sg13g2](docs/sizing-sg13g2.md)). Most benches of both builds are not built yet. `signoff/pending` lists every open item, and CI prints it.
 
 ## Commands
 
@@ -31,7 +31,7 @@ The Makefile builds with two scripts: `python -m kouzin.netlist SIZES RAW -o OUT
 
 `.venv/bin/python layout/probe.py [FILE]` draws one of each primitive on SG13G2 (by default into `build/gds/probe_sg13g2.gds`), and `signoff run tests/cases/probe_sg13g2.toml --only drc,lvs,pex` judges it against `tests/cases/probe_sg13g2.spice`; `tests/test_probe.py` runs both in a temporary folder.
 
-`.venv/bin/python layout/lna.py sg13g2 --sizes tests/cases/lna_sg13g2_draft_sizes.spice` draws lna_sg13g2 from the draft sizes until `sizes/sg13g2.spice` exists; `tests/test_layout.py` holds it to signoff's DRC and to LVS against `tests/cases/lna_sg13g2_standin.spice`. Magic's extraction with wiring resistance crashes on its diodes, so it is extracted with capacitance only.
+`tests/test_layout.py` also draws lna_sg13g2 from the draft sizes `tests/cases/lna_sg13g2_draft_sizes.spice` and holds it to signoff's DRC and to LVS against `tests/cases/lna_sg13g2_standin.spice`. Magic's extraction with wiring resistance crashes on its diodes, so it is extracted with capacitance only.
 
 KIT is `sky130` or `sg13g2`. `docs/equations.md` gives the figures of both kits.
 
@@ -71,7 +71,7 @@ cp_ff  s21_db  s11_db  ls_nh  cex_ff   lg_nh  grid_edge
 
 | Path | Contents |
 |---|---|
-| build/netlist/lna_KIT.spice | the schematic netlist with the sizes in numbers, and `lna_KIT.raw.spice` as xschem wrote it; lna_sg13g2 has only the latter until `sizes/sg13g2.spice` exists |
+| build/netlist/lna_KIT.spice | the schematic netlist with the sizes in numbers, and `lna_KIT.raw.spice` as xschem wrote it |
 | build/gds/lna_KIT.gds | the layout |
 | build/kouzin/KIT/COMMAND | the ngspice decks and outputs of a kouzin command, unless `--folder` names another place |
 | build/signoff/lna_KIT/report.json | signoff's result of every check and row |
