@@ -227,7 +227,8 @@ class Network:
     gate's capacitance to the body, which sits at ground. gate_resistance is the wiring
     in series between CC's gate-side plate (the pad where cc is infinite) and the gate node
     that carries Ct, Cgd, Cgb and gate_g; source_resistance is the wiring in series between
-    M1's source and the source node that carries Ls and cs. gmb is M1's body transconductance,
+    M1's source and the source node that carries Ls, cs and gs, the conductance of the LS pad's diodes. gmb is
+    M1's body transconductance,
     the body at ground. supply_y is the admittance that the supply bondwires add at the pad,
     read back from the extraction; its real part is negative where the die's ground, lifted by
     the block's own return current, feeds the pad. drain_y
@@ -255,12 +256,13 @@ class Network:
     source_resistance: float = 0.0
     gmb: float = 0.0
     supply_y: complex = 0j
+    gs: float = 0.0
 
     def __post_init__(self):
         for name in ("frequency", "gm", "cgs", "cp"):
             object.__setattr__(self, name, _positive(name, getattr(self, name)))
         for name in ("gp", "cgd", "gds", "ls_loss", "cout", "cs", "gate_g", "cgb", "gate_resistance",
-                     "source_resistance", "gmb"):
+                     "source_resistance", "gmb", "gs"):
             object.__setattr__(self, name, _nonnegative(name, getattr(self, name)))
         for name in ("rl", "lg_q", "cc"):
             object.__setattr__(self, name, _positive(name, getattr(self, name), infinite=True))
@@ -316,14 +318,15 @@ def _branch(network, ls, cex):
     if network.source_resistance > 0:
         source = 1 / (1 / (network.source_resistance + 1 / _source_node(network, ls)) + network.gds + network.gmb)
     else:
-        source = 1 / (1 / (1j * w * ls + network.ls_loss * ls) + network.gds + network.gmb + 1j * w * network.cs)
+        source = 1 / (1 / (1j * w * ls + network.ls_loss * ls) + network.gds + network.gmb + network.gs
+                      + 1j * w * network.cs)
     return 1 / (1j * w * ct) + (1 + network.gm / (1j * w * ct)) * source, ct
 
 
 def _source_node(network, ls):
     """Admittance of the source node to ground: Ls with its loss, and cs."""
     w = network.omega
-    return 1 / (1j * w * ls + network.ls_loss * ls) + 1j * w * network.cs
+    return 1 / (1j * w * ls + network.ls_loss * ls) + network.gs + 1j * w * network.cs
 
 
 def _coupling(network):
@@ -617,6 +620,8 @@ def spice_deck(network, ls, cex, lg):
     lines.append(f"ct {gate} {source} {_value(network.cgs + cex)}")
     if network.cs > 0:
         lines.append(f"ccs s 0 {_value(network.cs)}")
+    if network.gs > 0:
+        lines.append(f"rgs s 0 {_value(1 / network.gs)}")
     if network.ls_loss > 0:
         lines += [f"lls s ls_loss {_value(ls)}", f"rls ls_loss 0 {_value(network.ls_loss * ls)}"]
     else:

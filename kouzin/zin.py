@@ -104,21 +104,8 @@ def drawn_values(path, names, whole_file=True):
 
 
 def drawn_stage(kit_name):
-    """Sizes of the input stage that the zin bench simulates, in um and nH."""
-    kit = find_kit(kit_name)
-    if kit.name == "sky130":
-        return sized_stage(kit.name)
-    board = drawn_values(root / "benches" / kit.name / "board.spice", ("wire_ohm_per_mm", "wire_nh_per_mm"),
-                         whole_file=False)
-    values = drawn_values(bench_path(kit.name), ("m1_ng", "m1_wf", "rg_w", "rg_l", "rp_w", "rp_l", "cc_side",
-                                                 "esd_w", "esd_l", "ls_nh"), whole_file=False)
-    return {"m1_width": values["m1_ng"] * values["m1_wf"], "m1_fingers": values["m1_ng"],
-            "m2_width": values["m1_ng"] * values["m1_wf"], "m2_fingers": values["m1_ng"],
-            "rg": (values["rg_w"], values["rg_l"]), "rp": (values["rp_w"], values["rp_l"]),
-            "cc_side": (values["cc_side"], values["cc_side"]),
-            "esd_area": values["esd_w"] * values["esd_l"], "esd_perimeter": 2 * (values["esd_w"] + values["esd_l"]),
-            "ls_diodes": False, "ls_nh": values["ls_nh"],
-            "ls_loss": board["wire_ohm_per_mm"] / (board["wire_nh_per_mm"] * 1e-9)}
+    """Sizes of the input stage that the zin bench simulates, in um and nH: the block's, from its sizes file."""
+    return sized_stage(kit_name)
 
 
 def sized_stage(kit_name):
@@ -203,6 +190,7 @@ def prediction(kit_name, op, stage, diodes, folder):
     # cgb goes to ground at the gate; cgd stays between gate and drain
     return {"frequency": kit.frequency, "gm": gm, "cgs": cgs, "cgd": cgd, "cgb": cgb, "gds": gds,
             "cp": pair_c, "gp": max(pair_g, 0.0) + 1 / rp, "cs": pair_c if stage["ls_diodes"] else 0.0,
+            "gs": max(pair_g, 0.0) if stage["ls_diodes"] else 0.0,
             "cc": cc, "gate_g": 1 / rg, "drain_y": complex(drain_g, omega * drain_c),
             "ls": stage["ls_nh"] * 1e-9, "ls_loss": stage["ls_loss"]}
 
@@ -211,7 +199,7 @@ def predicted_curve(figures, cp_added, cex_values):
     """kouzin's exact Re(Zin) and the paper's Eq. 10 at each Cex, with cp_added at RFIN."""
     model = network.Network(figures["frequency"], figures["gm"], figures["cgs"], figures["cp"] + cp_added,
                             gp=figures["gp"], cgd=figures["cgd"], gds=figures["gds"],
-                            ls_loss=figures["ls_loss"], cs=figures["cs"], cc=figures["cc"],
+                            ls_loss=figures["ls_loss"], cs=figures["cs"], gs=figures["gs"], cc=figures["cc"],
                             cgb=figures["cgb"], gate_g=figures["gate_g"], drain_y=figures["drain_y"])
     exact = np.asarray(network.exact_real_part(model, figures["ls"], np.asarray(cex_values)))
     paper = network.paper_real_part_against_cex(figures["frequency"], figures["gm"], figures["cgs"],

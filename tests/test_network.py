@@ -209,7 +209,7 @@ def resistive_nodal_stage(net, ls, cex, lg):
     source = 50 + 1j * W * lg + W * lg / net.lg_q
     ct = net.cgs + cex
     ycc, yct, yrg, yrs = 1j * W * net.cc, 1j * W * ct, 1 / net.gate_resistance, 1 / net.source_resistance
-    yls = 1 / (1j * W * ls + net.ls_loss * ls) + 1j * W * net.cs
+    yls = 1 / (1j * W * ls + net.ls_loss * ls) + 1j * W * net.cs + net.gs
     load = 1 / net.rl + 1 / 50 + 1j * W * net.cout
 
     # nodes: pad, CC's gate plate, gate, inner source, source pad, out
@@ -249,6 +249,18 @@ def test_body_and_supply_against_a_nodal_solve(supply):
     assert point.s21 == pytest.approx(s21, rel=1e-10)
 
 
+def test_source_conductance_against_a_nodal_solve_and_ngspice(tmp_path):
+    net = replace(resistive_board(), gs=0.5e-3)
+    point = network.stage_point(net, LS, 150e-15, 2.2e-9)
+    s11, s21 = resistive_nodal_stage(net, LS, 150e-15, 2.2e-9)
+    assert point.s11 == pytest.approx(s11, rel=1e-10) and point.s21 == pytest.approx(s21, rel=1e-10)
+    assert point.zpad != network.stage_point(resistive_board(), LS, 150e-15, 2.2e-9).zpad
+    drained = replace(net, drain_y=complex(30e-3, 1.5e-3))
+    found = network.compare_with_ngspice(drained, LS, 150e-15, network.exact_gate_inductance(drained, LS, 150e-15),
+                                         tmp_path)
+    assert found.agrees, found
+
+
 def test_body_and_supply_move_the_stage():
     net = resistive_board()
     base = network.stage_point(net, LS, 150e-15, 2.2e-9)
@@ -274,7 +286,7 @@ def test_body_and_supply_with_a_drain_node_against_ngspice(tmp_path, supply):
     assert found.agrees, found
 
 
-@pytest.mark.parametrize("change", [dict(gmb=-1e-3), dict(gmb=math.nan), dict(supply_y=complex(math.inf, 0)),
+@pytest.mark.parametrize("change", [dict(gmb=-1e-3), dict(gmb=math.nan), dict(gs=-1e-3), dict(supply_y=complex(math.inf, 0)),
                                     dict(supply_y=complex(0, math.nan))])
 def test_garbled_body_or_supply_fails(change):
     with pytest.raises(ValueError):

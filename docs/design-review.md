@@ -10,7 +10,7 @@ Each finding of the design review of the plan, and each case of the second revie
 | DR-2 Eqs. 10, 11 and 13 fail where Cp gives gain | `kouzin.network` holds both forms. The worked case reads 50.3 ohm from Eq. 10 against 22.1 ohm exact, and the exact peak at 667 fF against a/b = 381 fF (`tests/test_network.py`, `tests/test_cli.py`). `tests/test_zin.py` holds the exact curve to the zin bench of both kits within 10% (worst 8.3%), where Eq. 10 is off by up to 91%. The peak position holds on sky130 (+3.2%) and misses on sg13g2. | partly; `open:zin-peak`, `open:eq10-against-zin` |
 | DR-3 SG13G2 antenna-diode models hide their capacitance | `kouzin characterise sg13g2` gives the diodes' C and G per area and perimeter at 1 MHz and 5.25 GHz: dantenna 0.937 fF/um2 against 0.020 fF/um2 (`docs/equations.md`, `tests/test_characterise.py`). The zin benches add the hidden capacitance at RFIN as a bench element computed from the drawn diodes (54.5 fF on SG13G2), and the prediction uses the 1 MHz capacitance. The rf bench of the SG13G2 block and the datasheet are not built. | partly; `open:build-lna-sg13g2`, `open:datasheet-sg13g2` |
 | DR-4 NF referral in ngspice | `tests/test_noise_figure.py` runs the rf bench's noise lines on a matched 3 dB pad at -40, 27 and 125 C and holds 10 log10(1 + T/290) within 0.05 dB. The source and load ports are noiseless and the source noise enters by formula (`docs/benches.md`). | covered |
-| DR-5 constant-gm bias current over corners | `kouzin characterise KIT` runs the block's constant-gm cell, referenced to the input device's type, at the six locked corners and -40, 27 and 125 C: greatest ratio 1.496 (sky130) and 1.701 (sg13g2) at ff_hv and 125 C. The SKY130 cell matches the block's MN1 within 0.2% (`tests/test_bias_cross_check.py`). The rf bench prints idd_ma at every corner on the extracted netlist, where the block draws 2.73 mA at tt and 27 C and 4.52 mA at ff_hv and 125 C (1.66 times) in the signoff run with wiring resistance and supply bondwires. The cascode gate is fed from a bias node. | covered for the cell; the sizing from the ratio is the next issue's |
+| DR-5 constant-gm bias current over corners | `kouzin characterise KIT` runs the block's constant-gm cell, referenced to the input device's type, at the six locked corners and -40, 27 and 125 C: greatest ratio 1.496 (sky130) and 1.717 (sg13g2) at ff_hv and 125 C. The SKY130 cell matches the block's MN1 within 0.2% (`tests/test_bias_cross_check.py`). The rf bench prints idd_ma at every corner on the extracted netlist, where the block draws 2.73 mA at tt and 27 C and 4.52 mA at ff_hv and 125 C (1.66 times) in the signoff run with wiring resistance and supply bondwires. The cascode gate is fed from a bias node. | covered for the cell; the sizing from the ratio is the next issue's |
 | DR-6 start-up of the bias cell is never exercised | The start-up path is drawn (MS1 to MS3). The powerup bench is not built. | `open:bench-powerup` |
 | DR-7 gain word against the locked rows | None yet. | `open:gain-word` |
 | DR-8 planted faults that may not fail their rows | None yet. | the `open:fault-*` rows |
