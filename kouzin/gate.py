@@ -127,7 +127,10 @@ def network(record, kit, channel):
             metal, local, poly = ((name, "piece", index, layer) for layer in ("met1", "li", "poly"))
             width = field(piece, "width", "piece width")
             edges.append(((name, x), metal, wire_ohm(kit, ["met1"], drop, width), "met1 straps"))
-            edges.append((metal, local, cut_ohm(kit, "mcon", field(piece, "mcon", "mcon count")), "mcon"))
+            if "mcon" in kit.cut_ohm:
+                edges.append((metal, local, cut_ohm(kit, "mcon", field(piece, "mcon", "mcon count")), "mcon"))
+            else:
+                local = metal
             edges.append((local, poly, cut_ohm(kit, "licon_poly", field(piece, "licon", "licon count")),
                           "poly contacts"))
             for finger in field(piece, "fingers", "fingers of a piece"):

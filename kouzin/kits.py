@@ -140,6 +140,12 @@ kits = {
         # Magic 8.3.629's resistance extraction stops with a segmentation fault on a dantenna, so the
         # block is extracted with capacitance only
         extraction="c",
+        # typical sheet and cut resistances of Magic's ihp-sg13g2 extract section (milliohms there); the
+        # silicided gate poly is the rf model's own rshg, and Cont lands straight on Metal1
+        sheet_ohm={"poly": 3.0, "met1": 0.110, "met2": 0.088, "met3": 0.088, "met4": 0.088, "met5": 0.088,
+                   "topmetal1": 0.018, "topmetal2": 0.011},
+        cut_ohm={"licon_poly": 15.0, "via1": 9.0, "via2": 9.0, "via3": 9.0, "via4": 9.0, "topvia1": 2.2,
+                 "topvia2": 1.1},
     ),
 }
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from kouzin import gate, sizes, wiring
+from kouzin import gate, kits, sizes, wiring
 from kouzin.gate import GateError
 from kouzin.kits import kit
 
@@ -97,6 +97,43 @@ def test_kit_table_holds_magic_values():
         assert table[name] == nominal[magic], name
 
 
+SG13G2_MAGIC = {"met1": "resist (allm1)/metal1", "met2": "resist (allm2)/metal2", "met3": "resist (allm3)/metal3",
+                "met4": "resist (allm4)/metal4", "met5": "resist (allm5)/metal5", "topmetal1": "resist (allm6)/metal6",
+                "topmetal2": "resist (allm7)/metal7", "licon_poly": "contact pc", "via1": "contact via1",
+                "via2": "contact via2", "via3": "contact via3", "via4": "contact via4", "topvia1": "contact via5",
+                "topvia2": "contact via6"}
+
+
+def test_sg13g2_gate_path_from_the_drawing(capsys):
+    assert gate.main(["sg13g2", "--sizes", str(gate.root / "tests" / "cases" / "lna_sg13g2_draft_sizes.spice")]) == 0
+    printed = capsys.readouterr().out
+    assert "M1 of lna_sg13g2: 30 fingers of 2 by 0.13 um" in printed and "extracted" not in printed
+
+
+def test_sg13g2_table_holds_magic_and_model_values():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
+    tech = root / "magic" / "ihp-sg13g2-extract.tech"
+    assert tech.is_file(), f"no Magic technology file at {tech}"
+    lines = tech.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == ["variants", "(),(lvs)"])
+    end = next(index for index in range(start + 1, len(lines)) if lines[index].split()[:1] == ["variants"])
+    typical = {}
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if len(words) >= 3 and words[0] in ("resist", "contact"):
+            typical[f"{words[0]} {words[1]}"] = float(words[2]) / 1000
+    kit = kits.kit("sg13g2")
+    table = kit.sheet_ohm | kit.cut_ohm
+    assert sorted(table) == sorted([*SG13G2_MAGIC, "poly"])
+    for name, magic in SG13G2_MAGIC.items():
+        assert table[name] == pytest.approx(typical[magic]), name
+
+    # the gate poly is the rf model's rshg, with rfmode=1
+    parameters = (root / "ngspice" / "models" / "sg13g2_moslv_parm.lib").read_text()
+    assert "rshg          =  'rfmode * 3.0'" in parameters
+    assert table["poly"] == 3.0
+
+
 # faults
 
 @pytest.mark.parametrize("name, message", [
@@ -119,7 +156,7 @@ def test_garbled_drawing_fails(name, message):
     (["sky130", CASES / "wiring_ladder.spice"], "one MiM from gate to RFIN"),
     (["sky130", "--sizes", CASES / "sizes_garbled.spice"], "m1_wf=4o is not a number"),
     (["sky130", "--sizes", CASES / "sizes_missing.spice"], "sets no esd_area"),
-    (["sg13g2"], "no sheet and cut resistances for sg13g2"),
+    (["nokit"], "unknown kit 'nokit'"),
     (["ihp"], "unknown kit 'ihp'"),
 ])
 def test_bad_input_gives_one_line(arguments, message):

@@ -114,4 +114,4 @@ The s21 row stays pending as out of reach with these figures. Its levers are the
 
 ## Extraction
 
-Magic 8.3.629 ends its resistance extraction in a segmentation fault on a dantenna (the probe of `tests/test_probe.py`, whose case with wiring resistance is an expected miss; a copy of the block without the diodes' marker layer extracts). `signoff/lna_sg13g2.toml` therefore extracts with capacitance only, and `kouzin readback sg13g2` reads such an extraction without wiring resistance. The rf pair's source and drain bands are 0.315 um wide on Metal2 to Metal4 at 2 um fingers, and their current density is not checked yet.
+Magic 8.3.629 ends its resistance extraction in a segmentation fault on a dantenna (the probe of `tests/test_probe.py`, whose case with wiring resistance is an expected miss; a copy of the block without the diodes' marker layer extracts). `signoff/lna_sg13g2.toml` therefore extracts with capacitance only, and `kouzin readback sg13g2` reads such an extraction without wiring resistance. `python -m kouzin.gate sg13g2` computes M1's gate path from the drawing instead, with the typical sheet and cut resistances of Magic's ihp-sg13g2 extract section and the gate poly's 3 ohm a square of the rf model: 2.29 ohm with the channel distributed, of which the via stacks from CC take 1.50 ohm and the channel poly, which the rf model already carries, 0.18 ohm. The rf pair's source and drain bands are 0.315 um wide on Metal2 to Metal4 at 2 um fingers, and their current density is not checked yet.
