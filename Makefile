@@ -9,7 +9,7 @@ NETLISTS := $(foreach kit,$(KITS),build/netlist/lna_$(kit).spice)
 LAYOUTS := $(foreach kit,$(KITS),build/gds/lna_$(kit).gds)
 REBUILT := $(foreach kit,$(KITS),build/rebuilt/sizes/$(kit).spice)
 
-.PHONY: all kits install netlist layout rebuilt signoff pytest test clean
+.PHONY: all kits install netlist layout rebuilt signoff pytest test clean crossings mc300
 
 KIT_FOLDERS := sky130A/libs.tech/xschem sky130A/libs.tech/ngspice ihp-sg13g2/libs.tech/ngspice ihp-sg13g2/libs.tech/xschem
 
@@ -67,3 +67,16 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# outside CI: the rf bench once at each crossing of signoff/lna_KIT_crossings.toml, at -40, 27 and 125 C
+CROSSINGS_sky130 := ss_lv_res_low ff_lv_res_high ff_hv_res_high sf_lv fs_lv sf_hv fs_hv
+CROSSINGS_sg13g2 := ss_lv_bcs ss_hv_bcs ff_lv_wcs ff_hv_wcs sf_lv fs_lv sf_hv fs_hv
+
+crossings: netlist layout
+	mkdir -p build/crossings
+	$(foreach kit,$(KITS),$(foreach corner,$(CROSSINGS_$(kit)),{ signoff sim signoff/lna_$(kit)_crossings.toml rf --corner $(corner) --samples 0 --at temp=-40,27,125 > build/crossings/lna_$(kit)_$(corner).log; status=$$?; cat build/crossings/lna_$(kit)_$(corner).log; test $$status -eq 0; } && )) true
+
+# outside CI: 300 mismatch samples of the rf bench at tt and 27 C
+mc300: netlist layout
+	mkdir -p build/mc300
+	$(foreach kit,$(KITS),{ signoff sim signoff/lna_$(kit).toml rf --corner tt --samples 300 > build/mc300/lna_$(kit).log; status=$$?; cat build/mc300/lna_$(kit).log; test $$status -eq 0; } && ) true

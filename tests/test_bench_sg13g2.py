@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from kouzin import characterise, sizes, spice
@@ -142,11 +143,39 @@ def test_stability_sweep_ends_past_the_power_gain_of_m1(tmp_path, process, celsi
             if line.strip()]
     found = unity_power_gain_hz(rows)
     assert found / 1e9 == pytest.approx(stated_ghz, abs=0.05)
-    assert found < sizes.number(sweeps(RF_DECK.read_text())[-1][3])
+
+
+def probe_lines(text):
+    """The bench's probe of M1: its elements, and its control lines up to the second sweep."""
+    lines = text.splitlines()
+    begin = lines.index("fprobe 0 probe_d vls_sense 1")
+    elements = lines[begin:lines.index("", begin)]
+    start = lines.index("setplot op1")
+    return elements, lines[start:lines.index("print gain_top_hz") + 1]
+
+
+def test_probe_of_the_bench_against_the_bare_device(tmp_path):
+    # 10 fingers of 2 um at 100 uA/um, as the standalone deck at tt and 27 C, which finds 58.8 GHz at 0.6 V
+    elements, control = probe_lines(RF_DECK.read_text())
+    elements = ["iprobe 0 probe_d dc 2m" if line.startswith("fprobe") else line for line in elements]
+    deck = "\n".join(["probe of M1 as the rf bench holds it", *kit("sg13g2").models("tt"), ".temp 27",
+                      ".param m1_l=0.13 m1_wf=2 m1_nf=10", *elements, ".control", "set num_threads=1", "op",
+                      *control, ".endc", ".end"]) + "\n"
+    found = spice.values(spice.run(deck, tmp_path, "sg13g2"), ["gain_top_hz"])["gain_top_hz"]
+    assert found / 1e9 == pytest.approx(58.8, rel=0.1)
+
+
+def test_probe_of_both_benches_is_one():
+    ours, theirs = probe_lines(RF_DECK.read_text()), probe_lines(SKY130_RF_DECK.read_text())
+    assert [line.split()[:5] for line in ours[0]] == [line.split()[:5] for line in theirs[0]]
+    assert [line for line in ours[1] if not line.startswith("ac ")] == \
+        [line for line in theirs[1] if not line.startswith("ac ")]
 
 
 def test_rf_bench_sweeps():
-    (first_kind, first_points, first_start, first_stop), (second_kind, _, second_start, _) = sweeps(RF_DECK.read_text())
+    (first_kind, first_points, first_start, first_stop), (second_kind, _, second_start, second_stop) = \
+        sweeps(RF_DECK.read_text())
+    assert second_stop == "$&gain_top_hz"
     start, stop = sizes.number(first_start), sizes.number(first_stop)
     assert first_kind == "lin" and second_kind == "dec"
     assert (start, stop) == (pytest.approx(0.1e9), pytest.approx(3 * CENTRE_HZ))
@@ -189,12 +218,19 @@ def test_rf_bench_places_the_block_and_the_hidden_capacitance():
 def test_rf_bench_runs_on_a_passive_block(tmp_path):
     """The deck as signoff assembles it, around an ideal block with 1.2 kohm across the supply."""
     lines = RF_DECK.read_text().splitlines()
-    deck = "\n".join([lines[0], ".param vdd=1.2", f".include {SIZES}", f".include {BOARD}",
+    deck = "\n".join([lines[0], *kit("sg13g2").models("tt"), ".param vdd=1.2", ".param m1_l=0.13 m1_wf=2 m1_nf=10",
+                      f".include {SIZES}", f".include {BOARD}",
                       f".include {PASSIVE_BLOCK}", *lines[1:]]) + "\n"
     printed = spice.run(deck, tmp_path, "sg13g2")
 
-    # 1.2 V over 1.2 kohm and the two 1 mm supply wires of 0.3 ohm
-    assert spice.values(printed, ["idd_ma"])["idd_ma"] == pytest.approx(1.2 / 1200.6 * 1000, rel=1e-4)
+    # 1.2 V over 1.2 kohm between the supply wires and 1 kohm to LS's wire, each wire 0.3 ohm: nodal by hand
+    wire = 0.3
+    matrix = [[1 / wire + 1 / 1200 + 1 / 1000, -1 / 1200, -1 / 1000],
+              [-1 / 1200, 1 / wire + 1 / 1200, 0],
+              [-1 / 1000, 0, 1 / wire + 1 / 1000]]
+    vdd_die = np.linalg.solve(np.array(matrix), np.array([1.2 / wire, 0, 0]))[0]
+    assert spice.values(printed, ["idd_ma"])["idd_ma"] == pytest.approx((1.2 - vdd_die) / wire * 1000, rel=1e-4)
+    assert 0 < spice.values(printed, ["gain_top_hz"])["gain_top_hz"]
     figures = spice.values(printed, ["s11_db", "s21_db"])
     assert all(math.isfinite(value) for value in figures.values())
     mu = [float(value) for value in re.findall(r"(?m)^mu_min\s*=\s*(\S+)", printed)]
