@@ -6,6 +6,8 @@ export PDK_ROOT
 
 KITS := sky130 sg13g2
 NETLISTS := $(foreach kit,$(KITS),build/netlist/lna_$(kit).spice)
+# the raw netlists stay for kouzin size, kouzin.bias and the zin benches
+.SECONDARY: $(foreach kit,$(KITS),build/netlist/lna_$(kit).raw.spice)
 LAYOUTS := $(foreach kit,$(KITS),build/gds/lna_$(kit).gds)
 REBUILT := $(foreach kit,$(KITS),build/rebuilt/sizes/$(kit).spice)
 
@@ -68,15 +70,18 @@ test: pytest signoff
 clean:
 	rm -rf build
 
+# a sim that misses a row exits 1 and is kept; one that cannot run, or prints fewer runs than asked, stops make
+ran = test $$status -le 1 && tail -n 1 $(1) | grep -q '^Not a sign-off' && test $$(grep -c '^rf $(2) temp=' $(1)) -eq $(3)
+
 # outside CI: the rf bench once at each crossing of signoff/lna_KIT_crossings.toml, at -40, 27 and 125 C
 CROSSINGS_sky130 := ss_lv_res_low ff_lv_res_high ff_hv_res_high sf_lv fs_lv sf_hv fs_hv
 CROSSINGS_sg13g2 := ss_lv_bcs ss_hv_bcs ff_lv_wcs ff_hv_wcs sf_lv fs_lv sf_hv fs_hv
 
 crossings: netlist layout
 	mkdir -p build/crossings
-	$(foreach kit,$(KITS),$(foreach corner,$(CROSSINGS_$(kit)),{ signoff sim signoff/lna_$(kit)_crossings.toml rf --corner $(corner) --samples 0 --at temp=-40,27,125 > build/crossings/lna_$(kit)_$(corner).log; status=$$?; cat build/crossings/lna_$(kit)_$(corner).log; test $$status -eq 0; } && )) true
+	$(foreach kit,$(KITS),$(foreach corner,$(CROSSINGS_$(kit)),{ signoff sim signoff/lna_$(kit)_crossings.toml rf --corner $(corner) --samples 0 --at temp=-40,27,125 > build/crossings/lna_$(kit)_$(corner).log; status=$$?; cat build/crossings/lna_$(kit)_$(corner).log; $(call ran,build/crossings/lna_$(kit)_$(corner).log,$(corner),3); } && )) true
 
-# outside CI: 300 mismatch samples of the rf bench at tt and 27 C
+# outside CI: 300 mismatch samples of the rf bench at tt and 27 C, printed beside the nominal run
 mc300: netlist layout
 	mkdir -p build/mc300
-	$(foreach kit,$(KITS),{ signoff sim signoff/lna_$(kit).toml rf --corner tt --samples 300 > build/mc300/lna_$(kit).log; status=$$?; cat build/mc300/lna_$(kit).log; test $$status -eq 0; } && ) true
+	$(foreach kit,$(KITS),{ signoff sim signoff/lna_$(kit).toml rf --corner tt --samples 300 --at temp=27 > build/mc300/lna_$(kit).log; status=$$?; cat build/mc300/lna_$(kit).log; $(call ran,build/mc300/lna_$(kit).log,tt,2); } && ) true

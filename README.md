@@ -10,8 +10,10 @@ lna_sky130 is sized by `kouzin size` from the parasitics that `kouzin readback` 
 |---|---|
 | `make` | installs the Python dependencies in `.venv`, builds the netlists and layouts of every build, and runs signoff on each |
 | `make test` | runs the test suite and sign-off exactly as CI does (`.ci/run` calls it) |
+| `make crossings` | outside CI: the rf bench of each build once at the crossings of `signoff/lna_KIT_crossings.toml` (the corners' processes and supplies with the other passives, and the skewed processes) at -40, 27 and 125 C, logs in `build/crossings`; [Crossings](docs/crossings.md) tables them |
+| `make mc300` | outside CI: 300 mismatch samples of the rf bench of each build at tt and 27 C, logs in `build/mc300` |
 
-Both run from the repository root and need `PDK_ROOT` pointing at the folder that holds `sky130A` and `ihp-sg13g2` (the Makefile defaults to `/opt/pdk`).
+These run from the repository root and need `PDK_ROOT` pointing at the folder that holds `sky130A` and `ihp-sg13g2` (the Makefile defaults to `/opt/pdk`).
 
 The package's own commands run in the venv (`.venv/bin/kouzin`, or `python -m kouzin`) and print what they computed:
 
