@@ -810,14 +810,6 @@ def kits():
     return sorted(name for name in spice.kits if (here / f"{name}.py").is_file())
 
 
-def write(layout, out):
-    """Write the GDS without timestamps, so that the same sources give the same bytes."""
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.gds2_write_timestamps = False
-    output.write(out, lambda temporary: layout.write(temporary, options))
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="layout/lna.py", description="Draw the LNA block of a kit as GDS.")
     parser.add_argument("kit", metavar="KIT", help="kit name, e.g. sky130")
@@ -841,7 +833,7 @@ def main(arguments=None):
     except (ValueError, RuntimeError) as error:
         return fail(f"cannot draw lna_{kit_name} from {sizes_path}: {error}")
     try:
-        write(layout, out)
+        draw.write_gds(layout, out)
     except OSError as error:
         return fail(f"cannot write {out}: {output.reason(error, out)}")
     except RuntimeError as error:

@@ -3,6 +3,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from kouzin import output
+
 
 @dataclass
 class Pin:
@@ -636,3 +638,11 @@ def transistor(layout, kit, name, kind, finger_width, length, fingers, most=None
     canvas.pins["source"] = Pin("met1", source)
     canvas.pins["drain"] = Pin("met2", drain)
     return canvas
+
+
+def write_gds(layout, out):
+    """Write the GDS without timestamps, so that the same sources give the same bytes."""
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    output.write(out, lambda temporary: layout.write(temporary, options))

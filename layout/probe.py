@@ -11,7 +11,6 @@ sys.path[:0] = [str(root), str(here)]
 import primitives as draw  # noqa: E402
 import sg13g2 as kit  # noqa: E402
 from primitives import Canvas, Pin, rect  # noqa: E402
-from kouzin import output  # noqa: E402
 
 NAME = "probe_sg13g2"
 PAD = 40.0
@@ -100,13 +99,6 @@ def build():
     return layout, top
 
 
-def write(layout, out):
-    options = db.SaveLayoutOptions()
-    options.format = "GDS2"
-    options.gds2_write_timestamps = False
-    output.write(out, lambda temporary: layout.write(temporary, options))
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="layout/probe.py", description="Draw one of each primitive on SG13G2 as GDS.")
     parser.add_argument("output", nargs="?", type=Path, default=root / "build" / "gds" / f"{NAME}.gds",
@@ -114,7 +106,7 @@ def main(arguments=None):
     out = parser.parse_args(arguments).output
     try:
         layout, top = build()
-        write(layout, out)
+        draw.write_gds(layout, out)
     except (ValueError, RuntimeError, OSError) as error:
         print(f"probe.py: error: {error}", file=sys.stderr)
         return 1

@@ -194,9 +194,9 @@ def test_write_that_stops_leaves_no_gds(tmp_path):
     old = tmp_path / "old.gds"
     old.write_bytes(b"old")
     with pytest.raises(RuntimeError, match="disk full"):
-        lna.write(Half(), tmp_path / "new.gds")
+        lna.draw.write_gds(Half(), tmp_path / "new.gds")
     with pytest.raises(RuntimeError, match="disk full"):
-        lna.write(Half(), old)
+        lna.draw.write_gds(Half(), old)
     assert old.read_bytes() == b"old"
     assert list(tmp_path.iterdir()) == [old]
 

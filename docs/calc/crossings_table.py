@@ -1,7 +1,10 @@
-"""Tables of make crossings and make mc300 for docs/crossings.md, from the logs under build/.
+"""Tables of make crossings, or with --mc300 the summary of make mc300, for docs/crossings.md, from the logs
+under build/.
 
-    .venv/bin/python docs/calc/crossings_table.py > docs/crossings.md
+    .venv/bin/python docs/calc/crossings_table.py
+    .venv/bin/python docs/calc/crossings_table.py --mc300
 """
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -34,6 +37,8 @@ def missed(row):
 
 
 def mismatch(path):
+    if not path.is_file():
+        raise SystemExit(f"no log at {path}")
     for line in path.read_text().splitlines():
         if line.startswith("rf tt temp=27.0 mismatch: "):
             return {name: value for name, value in re.findall(r"(\w+)=(\S+?)(?:\(sigma [^)]*\))?(?:, |$)", line[26:])}
@@ -41,6 +46,13 @@ def mismatch(path):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mc300", action="store_true")
+    if parser.parse_args().mc300:
+        for kit in ("sky130", "sg13g2"):
+            found = mismatch(root / "build" / "mc300" / f"lna_{kit}.log")
+            print(f"| lna_{kit} | " + " | ".join(found.get(name, "-") for name in FIGURES) + " |")
+        return 0
     lines = []
     for kit in ("sky130", "sg13g2"):
         logs = sorted((root / "build" / "crossings").glob(f"lna_{kit}_*.log"))
@@ -54,12 +66,7 @@ def main():
                              f"{row['s21_db']:.2f} dB | {row['nf_db']:.2f} dB | {row['mu_min']:.4f} | "
                              f"{', '.join(missed(row)) or 'none'} |")
         lines.append("")
-    for kit in ("sky130", "sg13g2"):
-        log = root / "build" / "mc300" / f"lna_{kit}.log"
-        if log.is_file():
-            found = mismatch(log)
-            lines.append(f"lna_{kit}, 300 samples at tt and 27 C: " + ", ".join(f"{key} {value}" for key, value in found.items()))
-    print("\n".join(lines))
+    print("\n".join(lines).strip())
 
 
 if __name__ == "__main__":

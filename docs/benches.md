@@ -33,7 +33,8 @@ The rf bench drives the block from port 1 and loads it with port 2. Both ports a
 |---|---|---|
 | op | | idd_ma |
 | sp | 0.1 to 7.2 GHz, 10 MHz steps | s11_db and s21_db at 2.4 GHz, mu_min |
-| sp | 7.2 GHz to 1.6 THz, 100 points a decade | mu_min |
+| ac | 10 GHz to 3 THz, 20 points a decade, on a twin of M1 | gain_top_hz |
+| sp | 7.2 GHz to gain_top_hz, 100 points a decade | mu_min |
 | ac and noise | 2.4 GHz | nf_db, from the post script |
 
 | Figure | Unit | Meaning |
@@ -44,7 +45,7 @@ The rf bench drives the block from port 1 and loads it with port 2. Both ports a
 | nf_db | dB | noise figure from a 50 ohm source at 290 K, at 2.4 GHz |
 | mu_min | | least Edwards-Sinsky factor mu = (1 - \|S11\|^2) / (\|S22 - D S11*\| + \|S12 S21\|), D = S11 S22 - S12 S21 |
 
-mu_min is printed once for each sweep, and the lower of the two lines is the figure (signoff judges every value printed under the name). The second sweep is needed because Ls resonates with the capacitance of the LS node (1 nH with about 200 fF of diodes, pad and source junctions is 11.3 GHz), above which the degeneration is capacitive and the gate can show negative resistance. It ends above the frequency at which the kit model of the bare input device at M1's bias loses power gain (1.30 THz at tt and 1.46 THz at ss from `.venv/bin/python docs/calc/m1_power_gain.py`), and that frequency is very high because the model has no gate resistance. Near the top of that sweep S21 vanishes and \|S11\| approaches 1, so mu approaches 1/\|S22\| from above and the second line is a floor set by the output, not a stability margin.
+mu_min is printed once for each sweep, and the lower of the two lines is the figure (signoff judges every value printed under the name). The second sweep is needed because Ls resonates with the capacitance of the LS node (1 nH with about 200 fF of diodes, pad and source junctions is 11.3 GHz), above which the degeneration is capacitive and the gate can show negative resistance. It ends where M1 at the corner's bias loses power gain. The bench holds a bare twin of M1 (its fingers, width and length) outside the block, takes the DC current of the Ls bondwire through a 0 V source into the twin diode-connected through a choke, sets two more twins to the twin's gate voltage with the drain at the same voltage, drives the gate of one and the drain of the other, and finds Mason's U from their y parameters. gain_top_hz is the highest frequency of the ac sweep where U exceeds 1, and the second sp sweep ends there. On the pass 4 block it is 742 GHz at tt and 27 C and 1.18 THz at ss_lv with low passives. The least mu of the second sweep did not move with the new end: on pass 4 at ff_hv and -40 C it is 1.0029 at 45 GHz, where \|S22\| reaches 0.991, so the figure sits on the floor 1/\|S22\| that the output sets there, not on a margin. `tests/test_bench_sg13g2.py` holds the twin of the SG13G2 bench to the bare device's own two-port at 100 uA/um within 10% (58.8 GHz) and the two benches' twins to each other.
 
 ## Noise figure
 

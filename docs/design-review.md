@@ -27,7 +27,7 @@ Each finding of the design review of the plan, and each case of the second revie
 |---|---|---|
 | SR-1 Ls has no lower bound | `python docs/calc/second_review.py`: with the exact network the gain rises from 7.8 dB at 1 nH to 12.2 dB at 0.3 nH, S11 below -10 dB throughout, so a search for gain ends at a wire too short to bond. The case holds. `kouzin size` searches Ls from one 1 mm wire (1 nH) up, and `tests/test_size.py` holds its grid. | covered for SKY130; parallel wires on several LS pads are not drawn |
 | SR-2 IIP3 from the weaker IM3 product | The arithmetic of the case (-9 dBm against -11 dBm) holds by inspection. | not built yet: the rule is in `docs/planned-parts.md`; `open:bench-ip3` |
-| SR-3 stability sweep stops below the capacitive region | The rf bench sweeps mu a second time from 7.2 GHz to 1.6 THz, above where the kit model of M1 at its bias loses power gain, and the project's stability row states -40, 27 and 125 C and runs at every corner; the least mu of the last signoff run was 1.007. | fixed; see the stability note below |
+| SR-3 stability sweep stops below the capacitive region | The rf bench sweeps mu a second time from 7.2 GHz to where a twin of M1 at the corner's bias loses power gain, found in the same run (Benches), and the project's stability row states -40, 27 and 125 C and runs at every corner; the least mu of pass 4 is 1.003 at 45 GHz, where \|S22\| is 0.99. | fixed; the figure is a floor set by the output, `open:stability-above-band` |
 | SR-4 hand-over views lack the hidden ESD capacitance | `python docs/calc/second_review.py`: Lg 4.67 nH on the die against 6.49 nH from a view that lacks 60 fF, and S11 -5.3 dB with the latter. The case holds. | not built yet: the rule is in `docs/planned-parts.md`; `open:view-s2p`, `open:view-verilog-a` |
 | SR-5 start-up ramps too fast to need the start-up path | `bash docs/calc/powerup_study.sh` at tt and 27 C on the schematic; see the powerup note below. The case does not hold for this cell at that point. | not built yet: the rule is in `docs/planned-parts.md`; `open:bench-powerup` |
 | SR-6 the LS pad has no ESD path | `tests/test_ls_esd_path.py`: 1 mA into LS with RFIN and both rails grounded drives LS 165 V above the gate without LS diodes and 0.85 V with them. The case held. | fixed: LS has a diode to VSS and a diode to VDD of the RFIN size, and their capacitance is in the schematic and the layout from this first cut |
