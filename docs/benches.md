@@ -62,6 +62,41 @@ The post script fails with a message and a non-zero exit when the file is missin
 
 The arithmetic is checked on a matched 3 dB resistive pad between the same two ports, measured with exactly the lines of the rf bench. It must read 10 log10(1 + T/290) within 0.05 dB at -40, 27 and 125 C, which is 3.09 dB at 27 C.
 
+## nf_check
+
+nf_check takes the noise figure of the rf bench a second way, from a transient with `trnoise` sources, at one static case: tt, 1.8 V and 27 C, seed 1, on the schematic netlist `build/netlist/lna_sky130.spice` with the rf bench's board. The extracted block has a device for each finger and a resistor for each wire, and a transient of it does not fit in a CI run. signoff does not run it; `python -m kouzin.nf_check FOLDER` does, in three ngspice runs, and exits non-zero when the two figures differ by more than 0.3 dB or when an output is missing or unreadable. `tests/test_nf_check.py` runs it.
+
+| Run | Deck | What it gives |
+|---|---|---|
+| noise | `benches/sky130/nf_check.sp` with its own control lines | the rf bench's noise figure lines at 2.4 GHz, the same gain and noise from 2.0 to 2.8 GHz in 5 MHz steps, and `.noise` at 2.4 GHz with the contribution of every noise generator |
+| transfer | the same | for each noisy device, \|V(out)\| at 2.4 GHz for 1 A between its terminals, with the port's ac source at 0 |
+| transient | `benches/sky130/nf_check.sp` | 10 us after 100 ns of settling, with every noise source as `trnoise` |
+
+Every device with a non-zero contribution in `.noise` gets one `trnoise` current source between its terminals: drain and source of a transistor, the two ends of a resistor, diode or board resistor, 29 in all. Its density is the device's output noise at 2.4 GHz divided by \|Z\|^2, Z the transfer of that current to the output, so that the transient puts at the output what `.noise` reports for the device. The source's noise is a `trnoise` voltage in series with port 1, at 4 k 290 Rs written in the deck. `trnoise` draws a gaussian value of rms NA every noise step (100 ps) and joins the values by straight lines, which is a one-sided density of 2 NA^2 step sinc^4(f step); the deck sets NA from each density by that formula, and the analysis divides the output by sinc^4. 33 tones of 0.3 mV, 25 MHz apart from 2.0 to 2.8 GHz, in series with the source, give the gain from the EMF in the same run, and each falls on a whole bin of the window.
+
+The output is interpolated (cubic Hermite) onto an even grid of 4.3 points a noise step, which does not lock to the `trnoise` corners, and transformed over the whole window. F at each bin is S / (\|H\|^2 4 k 290 Rs sinc^4), with \|H\|^2 interpolated between the tones and the bins within 2 of a tone left out. Both figures are the mean of F over the same bins, the `.noise` one from the rf bench's arithmetic on the sweep. A bin is one periodogram value, whose spread is its own mean, so M bins give one standard deviation of 4.34 / sqrt(M) dB: 7840 bins (10 us by 800 MHz, less the tone bins) give 0.049 dB, and 0.3 dB is six of those.
+
+| Figure, tt and 27 C, seed 1 | Value |
+|---|---|
+| rf bench at 2.4 GHz, `rf.sp` on the schematic | 1.4494 dB |
+| the same lines in the noise run of nf_check | 1.4561 dB |
+| `.noise`, mean over 2.0 to 2.8 GHz | 1.5580 dB |
+| transient, mean over 2.0 to 2.8 GHz | 1.5481 dB |
+| difference | -0.010 dB |
+| one standard deviation | 0.049 dB |
+| gain from the EMF at 2.4 GHz, transient and ac | 1.6546 and 1.6501 |
+
+The two figures at 2.4 GHz differ because ngspice's SPARSE solver keeps the pivot order of the first analysis of a run, which is the `sp` sweep in the rf bench and the gain sweep here; with `.option pivrel=0.9` the ac gain is smooth in frequency, and without it it jumps by up to 0.5 % every few MHz. A source injected at a device's terminals has a slightly different shape over the band from the device's own generators: from ac sweeps of each transfer, the injected noise reads 0.005 dB below `.noise` over the band. With the device sources taken out, a transient of 60 us (seed 5) reads 0.107 dB with a standard deviation of 0.020 dB where 0 is expected, so the transient adds about 2.5 % of the source's output noise of its own; the cause is not found.
+
+A source density off by a factor of 2 is caught; these runs are 2 us long (1440 bins, 0.12 dB).
+
+| Source density | Expected difference | Difference |
+|---|---|---|
+| 2 times 4 k 290 Rs | +2.30 dB | +2.58 dB |
+| 0.5 times 4 k 290 Rs | -1.87 dB | -1.79 dB |
+
+The run takes 54 s on one core, and `tests/test_nf_check.py` 80 s (`taskset -c 6 .venv/bin/python -m pytest -q tests/test_nf_check.py`).
+
 ## SG13G2 bench and board
 
 The SG13G2 rf bench, `benches/sg13g2/rf.sp`, places lna_sg13g2 exactly as the SKY130 bench places lna_sky130, with the same port connections, the same measurement lines and the same noise terms file. signoff includes `sizes/sg13g2.spice` and `benches/sg13g2/board.spice` ahead of the deck through the `[spice]` include list of the configuration, as for SKY130. The board model holds the same subcircuits, set for 5.25 GHz.
