@@ -66,7 +66,9 @@ def test_source_noise_off_by_two_is_caught(tmp_path, factor):
 def test_bench_is_the_rf_bench_with_the_noise_in_series():
     rf_lines = nf_check.RF_DECK.read_text().split(".control")[0].splitlines()
     bench = nf_check.DECK.read_text()
-    placed = [line for line in rf_lines if re.match(r"^[vx]", line)]
+    # the twin of M1 that ends the rf bench's stability sweep carries no signal, so nf_check leaves it out
+    twin = ("xprobe ", "vgate_", "xgate ", "vdrain_", "xdrain ")
+    placed = [line for line in rf_lines if re.match(r"^[vx]", line) and not line.startswith(twin)]
     for line in placed:
         if line.startswith("vp1 "):
             assert "vp1 emf 0 dc 0 ac 1 portnum 1 z0 50\n" in bench

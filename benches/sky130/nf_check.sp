@@ -21,7 +21,8 @@ vp1 emf 0 dc 0 ac 1 portnum 1 z0 50
 vsource_noise source_noise emf dc 0 trnoise({noise_rms(source_noise_v2_hz)} {noise_step} 0 0)
 xblock_in src lg_in board_dc_block
 xlg lg_in rfin board_lg
-xls ls 0 board_ls
+xls ls_wire 0 board_ls
+vls_sense ls ls_wire dc 0
 xdut rfin ls rfout vdd_die vss_die lna_sky130
 xsupply vdd_die vss_die vdd board_supply
 xblock_out rfout out board_dc_block
