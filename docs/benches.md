@@ -106,3 +106,42 @@ The second sweep ends above the frequency at which the bare input device loses p
 | ss | 27 C | 100 uA/um | 58.6 GHz |
 | tt | -40 C | 100 uA/um | 60.4 GHz |
 | tt | 27 C | 250 uA/um | 63.0 GHz |
+
+## powerup bench
+
+`benches/KIT/powerup.sp` places the block on the rf bench's board and supply model, with its ports as 50 ohm resistors. The supply source ramps from zero to the corner's `{vdd}` in 10 ns, 10 us and 10 ms, each a transient from zero with `uic` that runs 5 us past the end of its ramp, and holds `{vdd}` for an `op` of the same deck. The post script `python3 -m kouzin.powerup` reads the three ratios from the run's output and prints ibias_ratio, the one farthest from 1. The row startup holds it between 0.95 and 1.05 at every corner and at -40, 27 and 125 C.
+
+The bias current is the block's supply current, not the reference current of the cell. It is read by the bench, so it needs no device or inner net of the block, which the extraction renumbers and splits; it carries M1's current, which the cell sets through the replica, so a cell that settles anywhere but its point moves it; and its operating-point value is the rf bench's idd_ma. It is read at the VDD pin through a 0 V source, because the supply source also carries the ringing of the board's decoupling (10 nH feed and 100 nF, 5 MHz, falling by e in 0.4 us), which after the 10 ns ramp takes about 6 us to fall below 0.1% of the block's current.
+
+| Figure | Unit | Meaning |
+|---|---|---|
+| ibias_operating_ma | mA | supply current at the operating point |
+| ibias_settled_ma_10ns, _10us, _10ms | mA | supply current at the end of each ramp's run |
+| ibias_ratio_10ns, _10us, _10ms | | each ramp's settled current over the operating point |
+| ibias_ratio | | the ratio farthest from 1, from the post script |
+
+The distance from 1 is taken on the ratio, not on its logarithm. The limits lie 0.05 on either side of 1, so the pick fails the row whenever any ramp does; by the logarithm, 0.951 would be picked over 1.0501. The post script fails when an output is missing, repeated, not a number or not finite, or names a ramp the bench does not run.
+
+| Ramp | Run | Largest step |
+|---|---|---|
+| 10 ns | 5.01 us | 1 ns |
+| 10 us | 15 us | 1 us |
+| 10 ms | 10.005 ms | 1 ms |
+
+The largest step is a tenth of the ramp, so that the solver cannot step over a slow ramp. The transients use KLU, which on the extracted SKY130 block is about six times faster than the default solver, while the operating point keeps the default, because KLU does not converge it there and ngspice then goes on from a zero solution with only a warning. The SKY130 deck sets abstol to 1 nA: the pd2nw diodes carry a series resistance of 600e-12 ohm, and at 1 pA Newton takes about 50 iterations a step while the supply is low. With 1 nA the 10 ms run takes about 10 s, and the ratios at tt and 27 C move by less than 2e-4.
+
+One run takes 34 s on the extracted lna_sky130 and 15 s on the extracted lna_sg13g2, at tt and 27 C on one core, so the bench adds about 5 minutes to the signoff run of lna_sky130 (21 points) and 2 minutes to that of lna_sg13g2 (18 points) on two cores.
+
+The board shapes the fast ramp. Behind the 10 nH feed and the 100 nF decoupling, a 10 ns ramp at the source reaches the die as a 5 MHz ring that peaks at 3.15 V on the extracted lna_sky130 at tt (1.8 V) and 27 C, so the die sees neither a 10 ns edge nor a clean supply.
+
+### Start-up
+
+`tests/test_powerup.py` runs the bench through `signoff sim` on the schematic of lna_sky130 with MS1 removed (`tests/faults/powerup_ms1_removed.patch`). At tt and -40 C the cell stays off after the 10 ns and 10 us ramps, and ibias_ratio is 1.9e-6. On the board, at tt and 27 C, the same cell starts after all three ramps; with the supply bondwires alone, or straight on the supply as in `docs/calc/powerup_study.sh`, it stays off after the 10 ns ramp (2.1e-4 at the end of the run). Over the 21 points on the schematic, without MS1:
+
+| Ramp | Points where the cell stays off (ratio below 1e-4) |
+|---|---|
+| 10 ns | every point at -40 C, tt_lv and ss_lv at 27 C (9 of 21) |
+| 10 us | every point at -40 C, tt_lv, ss_lv and ss_hv_res_low at 27 C (10 of 21) |
+| 10 ms | ss_lv at -40 C (1 of 21) |
+
+The lna_sg13g2 cell starts without MS1 at all 18 points after every ramp on the board, with every ratio within 1e-4 of 1. Without MS1 to MS3 it starts as well, at tt and 27 C, tt and -40 C and ss_lv and -40 C, on the supply bondwires alone and straight on the supply; there, after the 10 ns ramp, it reaches 90% of its current in 0.17 us at tt and 27 C and in 1.1 us at ss_lv and -40 C. This bench therefore does not show that lna_sg13g2 needs its start-up path.
