@@ -11,7 +11,7 @@ Each finding of the design review of the plan, and each case of the second revie
 | DR-3 SG13G2 antenna-diode models hide their capacitance | `kouzin characterise sg13g2` gives the diodes' C and G per area and perimeter at 1 MHz and 5.25 GHz: dantenna 0.937 fF/um2 against 0.020 fF/um2 (`docs/equations.md`, `tests/test_characterise.py`). The zin benches add the hidden capacitance at RFIN as a bench element computed from the drawn diodes (54.5 fF on SG13G2), and the prediction uses the 1 MHz capacitance. The rf bench of the SG13G2 block and the datasheet are not built. | partly; `open:build-lna-sg13g2`, `open:datasheet-sg13g2` |
 | DR-4 NF referral in ngspice | `tests/test_noise_figure.py` runs the rf bench's noise lines on a matched 3 dB pad at -40, 27 and 125 C and holds 10 log10(1 + T/290) within 0.05 dB. The source and load ports are noiseless and the source noise enters by formula (`docs/benches.md`). | covered |
 | DR-5 constant-gm bias current over corners | `kouzin characterise KIT` runs the block's constant-gm cell, referenced to the input device's type, at the six locked corners and -40, 27 and 125 C: greatest ratio 1.496 (sky130) and 1.717 (sg13g2) at ff_hv and 125 C. The SKY130 cell matches the block's MN1 within 0.2% (`tests/test_bias_cross_check.py`). The rf bench prints idd_ma at every corner on the extracted netlist, where the block draws 2.73 mA at tt and 27 C and 4.52 mA at ff_hv and 125 C (1.66 times) in the signoff run with wiring resistance and supply bondwires. The cascode gate is fed from a bias node. | covered for the cell; the sizing from the ratio is the next issue's |
-| DR-6 start-up of the bias cell is never exercised | The start-up path is drawn (MS1 to MS3). The powerup bench is not built. | `open:bench-powerup` |
+| DR-6 start-up of the bias cell is never exercised | The powerup bench runs the three ramps at every corner and temperature on both extracted blocks, and the startup row passes (SR-5 below). | covered |
 | DR-7 gain word against the locked rows | None yet. | `open:gain-word` |
 | DR-8 planted faults that may not fail their rows | None yet. | the `open:fault-*` rows |
 | DR-9 optimistic noise from the kit models | `kouzin characterise` reports NFmin 0.053 dB for sky130 and 0.63 dB for sg13g2 (rf variant, with gate resistance). `kouzin.noise` uses NFmin, Rn and Yopt directly and gives gamma, delta and c only below a condition number of 100. The block is extracted with wiring resistance, and no datasheet exists yet. | partly; `open:datasheet-sky130` |
@@ -29,9 +29,9 @@ Each finding of the design review of the plan, and each case of the second revie
 | SR-2 IIP3 from the weaker IM3 product | The arithmetic of the case (-9 dBm against -11 dBm) holds by inspection. | not built yet: the rule is in `docs/planned-parts.md`; `open:bench-ip3` |
 | SR-3 stability sweep stops below the capacitive region | The rf bench sweeps mu a second time from 7.2 GHz to where a twin of M1 at the corner's bias loses power gain, found in the same run (Benches), and the project's stability row states -40, 27 and 125 C and runs at every corner; the least mu of pass 4 is 1.003 at 45 GHz, where \|S22\| is 0.99. | fixed; the figure is a floor set by the output, `open:stability-above-band` |
 | SR-4 hand-over views lack the hidden ESD capacitance | `python docs/calc/second_review.py`: Lg 4.67 nH on the die against 6.49 nH from a view that lacks 60 fF, and S11 -5.3 dB with the latter. The case holds. | not built yet: the rule is in `docs/planned-parts.md`; `open:view-s2p`, `open:view-verilog-a` |
-| SR-5 start-up ramps too fast to need the start-up path | `bash docs/calc/powerup_study.sh` at tt and 27 C on the schematic; see the powerup note below. The case does not hold for this cell at that point. | not built yet: the rule is in `docs/planned-parts.md`; `open:bench-powerup` |
+| SR-5 start-up ramps too fast to need the start-up path | The powerup bench of both builds ramps the supply from zero in 10 ns, 10 us and 10 ms through the board's supply model at every locked corner and at -40, 27 and 125 C on the extracted block, and the project's startup row holds the settled supply current within 0.95 to 1.05 of its operating point: 0.99891 at worst on lna_sky130 (ss_lv, -40 C) and 0.999956 on lna_sg13g2. With MS1 removed on a copy (`tests/faults/powerup_ms1_removed.patch`) the SKY130 cell stays off at tt and -40 C (ratio 1.9e-6) and the row fails (`tests/test_powerup.py`). At tt and 27 C it starts without MS1, because the board's 10 nH feed rings the die supply up to 3.15 V after the 10 ns ramp, and the SG13G2 cell starts without MS1 to MS3 at every point (Benches). | covered on SKY130; on SG13G2 the row does not show the start-up path is needed |
 | SR-6 the LS pad has no ESD path | `tests/test_ls_esd_path.py`: 1 mA into LS with RFIN and both rails grounded drives LS 165 V above the gate without LS diodes and 0.85 V with them. The case held. | fixed: LS has a diode to VSS and a diode to VDD of the RFIN size, and their capacitance is in the schematic and the layout from this first cut |
 
 Stability note. The second sweep of SR-3 has a weakness of its own. Near its top S21 vanishes and |S11| approaches 1, so mu approaches 1/|S22| from above, and the least mu of that sweep is a floor set by the output rather than a margin.
 
-Powerup note. `docs/calc/powerup_study.sh` ramps VDD from zero in 10 ns, 10 us and 10 ms on the schematic netlist at tt and 27 C, with and without the start-up devices MS1 to MS3, and reads the supply current at three times the ramp. With them the cell reaches 2.49 mA after each ramp. Without them it stays off after each ramp, at 3.9 nA, 0.60 nA and 0.042 nA: even the 10 ns ramp does not start this cell. Its decoupling sits on vbn and vcas, outside the loop of vbp, ncore and np, so a fast ramp has no capacitor through which to push current into the loop. The case's claim is therefore wrong for this cell at this point, but its rule is sound and kept: the powerup bench is to run ramps of 10 ns, 10 us and 10 ms at every corner and at -40, 27 and 125 C (`docs/planned-parts.md`, `open:bench-powerup`).
+Powerup note. `docs/calc/powerup_study.sh` ramps VDD from zero in 10 ns, 10 us and 10 ms on the schematic netlist of the first cut's pmos-referenced cell at tt and 27 C, with and without the start-up devices MS1 to MS3, and reads the supply current at three times the ramp. With them that cell reached 2.49 mA after each ramp, and without them it stayed off after each ramp, at 3.9 nA, 0.60 nA and 0.042 nA. On the repaired nmos-referenced cell the same script gives 2.80 mA with them, and without them the cell stays off only after the 10 ns ramp and starts after the 10 us and 10 ms ramps. The case's claim is therefore wrong for these cells at this point, but its rule is sound and kept: the powerup bench runs all three ramps at every corner and at -40, 27 and 125 C.
