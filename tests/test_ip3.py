@@ -221,8 +221,8 @@ def run_extracted(kit, netlist, tone_dbm, folder):
     """The bench as signoff assembles it at tt and 27 C, with the tones at tone_dbm."""
     kit_data = find_kit(kit)
     lines = bench(kit).read_text().splitlines()
+    assert ".param tone_dbm=-30" in lines
     body = [line.replace(".param tone_dbm=-30", f".param tone_dbm={tone_dbm}") for line in lines[1:]]
-    assert body != lines[1:]
     includes = [ROOT / "sizes" / f"{kit}.spice", ROOT / "benches" / kit / "board.spice", netlist]
     deck = "\n".join([lines[0], *kit_data.models("tt"), ".temp 27", f".param vdd={kit_data.supply:g}",
                       *(f".include {path}" for path in includes), *body]) + "\n"

@@ -106,3 +106,53 @@ The second sweep ends above the frequency at which the bare input device loses p
 | ss | 27 C | 100 uA/um | 58.6 GHz |
 | tt | -40 C | 100 uA/um | 60.4 GHz |
 | tt | 27 C | 250 uA/um | 63.0 GHz |
+
+## ip3 bench
+
+The ip3 bench, `benches/KIT/ip3.sp`, places the block on the board model exactly as the rf bench of its kit does, with the hidden diode capacitance at RFIN and LS on SG13G2, and drives it with two tones of -30 dBm each. The first tone is port 1 itself and the second is a sine source in series behind it, so both stand behind the port's 50 ohm, and -30 dBm is the power each one makes available (a peak EMF of 20 mV). Port 2 loads the output as in the rf bench. The transient runs 20 ns for the input network to settle and then a window of 100 ns, the shortest that holds whole periods of both tones.
+
+| Kit | Tones | Periods in the window | Step | Points a period of the upper tone |
+|---|---|---|---|---|
+| SKY130 | 2.40 and 2.41 GHz | 240 and 241 | 5 ps | 83 |
+| SG13G2 | 5.25 and 5.26 GHz | 525 and 526 | 5 ps | 38 |
+
+The tones stay at -30 dBm because the ESD diode models stop the SKY130 transient with a time step too small near -20 dBm a tone (at 0.32 ns on the first cut, at M1's node, with trap and gear alike). At -30 dBm the IM3 products follow the input 3 to 1: on the first SKY130 cut a step from -40 to -30 dBm moved them from -101.1 to -71.1 dBm, and on the extracted SG13G2 block at tt and 27 C the stronger one moves by 30.5 dB.
+
+The deck writes the output waveform with its time points to `ip3_out.txt`, and the tone frequencies, the EMF of each tone, the port's resistance and the window to `ip3_terms.txt`, both in the run folder. The post script `python3 -m kouzin.ip3` resamples the waveform evenly over the window with a cubic through the four nearest points, takes out the straight line between the window's two ends, and takes the FFT. It prints
+
+`IIP3 = Pin + (P_fundamental - P_IM3) / 2`
+
+as iip3_dbm, where Pin is the available power of one tone, P_fundamental the mean level of the two tones at the output and P_IM3 the stronger of the products at 2 f1 - f2 and 2 f2 - f1, which gives the lower intercept. The straight line is the drift of the output DC block, which is still charging when the window starts; left in, the jump it makes between the two ends of the window leaks into every bin as 1/k, and in trials on the SKY130 schematic it raised the bins near the tones to about 27 dB under the IM3 products.
+
+The post script fails with one line and a non-zero exit when the window does not hold whole periods of both tones within 1e-5 of a period, when either file is missing, garbled, out of order or does not cover the window, when the waveform has fewer than 20 points a period of the upper tone, when the tones differ in power, when either tone does not stand 10 dB above every other bin within eight tone spacings, and when the stronger IM3 product does not stand 10 dB above the other products there.
+
+### Solver and step
+
+The SKY130 block is extracted with 5247 wiring resistors, and Sparse 1.3 spends about 10 ms on each factorisation of it, against 1.3 ms for KLU. KLU finds the operating point of that block only with a shunt of 1e12 ohm at every node (`.options klu rshunt=1e12`), which moves the supply current by less than 10 ppm. Both decks use it.
+
+The step sets how far the products of the solver sit under the IM3 pair. On the extracted SKY130 block they stand about 30 dB under it, and IIP3 at tt and 27 C moves with the step:
+
+| Kit | Step | IIP3 at tt and 27 C | Run time |
+|---|---|---|---|
+| SKY130 | 2 ps | -5.81 dBm | 286 s |
+| SKY130 | 5 ps | -6.03 dBm | 130 s |
+| SKY130 | 10 ps | -5.43 dBm | 69 s |
+| SG13G2 | 1 ps | +0.77 dBm | 278 s |
+| SG13G2 | 5 ps | +0.99 dBm | 64 s |
+
+Both decks take 5 ps, within about 0.2 dB of the finest run. The run times are for one ngspice thread on a loaded machine.
+
+### Checks
+
+`tests/test_ip3.py` holds the post script to synthetic waveforms, with the stronger IM3 product on either side, a window 10 ps short of whole periods, and missing, garbled and short files. `tests/cases/ip3_polynomial.sp` runs the measurement lines of the SKY130 deck on a block y = a1 x + a3 x^3 that takes its input across a matched 50 ohm, whose intercept is 10 log10((4/3) (a1 / \|a3\|) / (2 * 50) / 1 mW) = -4.77 dBm for a1 = 3 and a3 = -120; the bench reads -4.79 dBm. The slope of the stronger IM3 product from -40 to -30 dBm a tone is checked on the SG13G2 block extracted afresh, at tt and 27 C. On SKY130 the products of the solver beside the IM3 pair stand only about 30 dB under it at -30 dBm, as far as IM3 falls at -40 dBm, so the slope cannot be read there at this step.
+
+### Results
+
+From `signoff run` on the extracted blocks, at every corner and at -40, 27 and 125 C. The row iip3 asks for at least -10 dBm.
+
+| Build | Least IIP3 | Where | Greatest IIP3 | Where | One run | Spec check, ip3 included |
+|---|---|---|---|---|---|---|
+| lna_sky130 | -8.30 dBm | ss_lv, -40 C | -2.96 dBm | ff_hv, 125 C | 118 to 148 s | 1709 s on two cores |
+| lna_sg13g2 | -3.70 dBm | ss_lv, -40 C | +4.31 dBm | ff_hv, 125 C | 58 to 77 s | 643 s on two cores |
+
+The 21 SKY130 runs take about 23 minutes of the spec check on two cores, against 191 s for the rest of it, and the 18 SG13G2 runs about 10 minutes. On 10 of the 21 SKY130 runs KLU reaches the operating point only through ngspice's transient fallback, which signoff notes. Where it was compared with Sparse, at tt and 27 C, the supply current of that point lay 0.07% from Sparse's, within the default reltol.
