@@ -41,7 +41,8 @@ def mismatch(path):
         raise SystemExit(f"no log at {path}")
     for line in path.read_text().splitlines():
         if line.startswith("rf tt temp=27.0 mismatch: "):
-            return {name: value for name, value in re.findall(r"(\w+)=(\S+?)(?:\(sigma [^)]*\))?(?:, |$)", line[26:])}
+            return {name: f"{low} to {high} (sd {sigma})" for name, low, high, sigma
+                    in re.findall(r"(\w+)=([^.,(]+(?:\.\d+)?(?:e[+-]?\d+)?)\.\.([^,(]+)\(sigma ([^)]*)\)", line[26:])}
     raise SystemExit(f"{path}: no mismatch line")
 
 
@@ -51,7 +52,10 @@ def main():
     if parser.parse_args().mc300:
         for kit in ("sky130", "sg13g2"):
             found = mismatch(root / "build" / "mc300" / f"lna_{kit}.log")
-            print(f"| lna_{kit} | " + " | ".join(found.get(name, "-") for name in FIGURES) + " |")
+            missing = [name for name in FIGURES if name not in found]
+            if missing:
+                raise SystemExit(f"lna_{kit}: the mismatch line has no {', '.join(missing)}")
+            print(f"| lna_{kit} | " + " | ".join(found[name] for name in FIGURES) + " |")
         return 0
     lines = []
     for kit in ("sky130", "sg13g2"):

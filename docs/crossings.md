@@ -63,4 +63,9 @@ On lna_sky130 the crossings miss the rows that the locked corners already miss (
 
 `make mc300` runs 300 mismatch samples of each build's rf bench at tt and 27 C (`signoff sim signoff/lna_KIT.toml rf --corner tt --samples 300`), outside CI. Each cell is the range over the samples, with its standard deviation, from `.venv/bin/python docs/calc/crossings_table.py --mc300`.
 
-MC300_TABLE
+| Block | idd_ma | s11_db | s21_db | nf_db | mu_min |
+|---|---|---|---|---|---|
+| lna_sky130 | 2.2569 to 3.2422 (sd 0.162) | -11.877 to -10.54 (sd 0.216) | 8.9616 to 10.419 (sd 0.232) | 2.0339 to 2.2413 (sd 0.0325) | 1.003 to 1.2261 (sd 0.099) |
+| lna_sg13g2 | 1.6801 to 2.3651 (sd 0.135) | -7.1554 to -7.0674 (sd 0.0159) | -1.2462 to -0.39837 (sd 0.152) | 4.3352 to 4.777 (sd 0.0785) | 1.023 to 1.067 (sd 0.00746) |
+
+The runs are `make mc300` on commit 9244395 (47 min 24 s on two cores for both blocks). The least S21 over the samples is 8.96 dB on lna_sky130 and -1.25 dB on lna_sg13g2, and the greatest current 3.24 mA and 2.37 mA; s21_mc stays pending on both.
