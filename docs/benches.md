@@ -184,12 +184,12 @@ The lna_sg13g2 cell starts without MS1 at all 18 points after every ramp on the 
 
 ## ip3 bench
 
-The ip3 bench, `benches/KIT/ip3.sp`, places the block on the board model exactly as the rf bench of its kit does, with the hidden diode capacitance at RFIN and LS on SG13G2, and drives it with two tones of -30 dBm each. The first tone is port 1 itself and the second is a sine source in series behind it, so both stand behind the port's 50 ohm, and -30 dBm is the power each one makes available (a peak EMF of 20 mV). Port 2 loads the output as in the rf bench. The transient runs 20 ns for the input network to settle and then a window of 100 ns, the shortest that holds whole periods of both tones.
+The ip3 bench, `benches/KIT/ip3.sp`, places the block on the board model exactly as the rf bench of its kit does, with the hidden diode capacitance at RFIN and LS on SG13G2, and drives it with two tones of -30 dBm each. The first tone is port 1 itself and the second is a sine source in series behind it, so both stand behind the port's 50 ohm, and -30 dBm is the power each one makes available (a peak EMF of 20 mV). Port 2 loads the output as in the rf bench. The transient runs 20 ns for the input network to settle and then a window of 50 ns, the shortest that holds whole periods of both tones 20 MHz apart. The plan puts the tones 10 MHz apart; 20 MHz halves the window and the run, which CI needs.
 
 | Kit | Tones | Periods in the window | Step | Points a period of the upper tone |
 |---|---|---|---|---|
-| SKY130 | 2.40 and 2.41 GHz | 240 and 241 | 5 ps | 83 |
-| SG13G2 | 5.25 and 5.26 GHz | 525 and 526 | 5 ps | 38 |
+| SKY130 | 2.40 and 2.42 GHz | 120 and 121 | 5 ps | 83 |
+| SG13G2 | 5.24 and 5.26 GHz | 262 and 263 | 5 ps | 38 |
 
 The tones stay at -30 dBm because the ESD diode models stop the SKY130 transient with a time step too small near -20 dBm a tone (at 0.32 ns on the first cut, at M1's node, with trap and gear alike). At -30 dBm the IM3 products follow the input 3 to 1: on the first SKY130 cut a step from -40 to -30 dBm moved them from -101.1 to -71.1 dBm, and on the extracted SG13G2 block at tt and 27 C the stronger one moves by 30.5 dB.
 
@@ -223,11 +223,12 @@ Both decks take 5 ps, within about 0.2 dB of the finest run. The run times are f
 
 ### Results
 
-From `signoff run` on the extracted blocks, at every corner and at -40, 27 and 125 C. The row iip3 asks for at least -10 dBm.
+From `make signoff` on commit bfbebf8, on the extracted blocks at every corner and at -40, 27 and 125 C, with the tones 20 MHz apart over a 50 ns window. The row iip3 asks for at least -10 dBm.
 
-| Build | Least IIP3 | Where | Greatest IIP3 | Where | One run | Spec check, ip3 included |
-|---|---|---|---|---|---|---|
-| lna_sky130 | -8.30 dBm | ss_lv, -40 C | -2.96 dBm | ff_hv, 125 C | 118 to 148 s | 1709 s on two cores |
-| lna_sg13g2 | -3.70 dBm | ss_lv, -40 C | +4.31 dBm | ff_hv, 125 C | 58 to 77 s | 643 s on two cores |
+| Build | Least IIP3 | Where | Greatest IIP3 | Where |
+|---|---|---|---|---|
+| lna_sky130 | -8.28 dBm | ss_lv, -40 C | -2.93 dBm | ff_hv, 125 C |
+| lna_sg13g2 | -3.55 dBm | ss_lv, -40 C | +4.03 dBm | ff_hv, 125 C |
 
-The 21 SKY130 runs take about 23 minutes of the spec check on two cores, against 191 s for the rest of it, and the 18 SG13G2 runs about 10 minutes. On 10 of the 21 SKY130 runs KLU reaches the operating point only through ngspice's transient fallback, which signoff notes. Where it was compared with Sparse, at tt and 27 C, the supply current of that point lay 0.07% from Sparse's, within the default reltol.
+With the tones 10 MHz apart over a 100 ns window the same blocks read -8.30 and -3.70 dBm at the least point, and one SKY130 run took 118 to 148 s. On 10 of the 21 SKY130 runs KLU reaches the operating point only through ngspice's transient fallback, which signoff notes. Where it was compared with Sparse, at tt and 27 C, the supply current of that point lay 0.07% from Sparse's, within the default reltol.
+
