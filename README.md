@@ -107,6 +107,6 @@ Wall times on a clean clone with an empty HOME, held to two cores with `taskset 
 | Command | Wall time | What it ran | Run |
 |---|---|---|---|
 | `make` | 292 s | venv install, netlist, layout, the rebuilt copy of the sizes, signoff with wiring resistance | commit d99b231 |
-| `bash .ci/run` | 639 s | the same and pytest (635 passed, 1 expected miss, in 205 s), with the project's extra corner and the block's operating point in kouzin size | commit 97bb160 |
+| `bash .ci/run` | 2687 s | the same and pytest, with both blocks and the ip3 and powerup benches at every corner and temperature | commit bfbebf8 |
 
 Both ended with SIGNOFF OPEN and exit 0.
