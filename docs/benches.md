@@ -17,6 +17,8 @@ Every bondwire is the subcircuit board_bond: 1 nH and 0.3 ohm for each mm, with 
 | board_ls | Ls, the bondwire from the LS pad to board ground | board_bond | ls_nh at 1 nH per mm |
 | board_supply | VDD and VSS | one board_bond each, the board supply decoupled by a capacitor with its own series L and fed through an inductor | 1 mm wires, 100 nF with 0.5 nH and 0.05 ohm, 10 nH feed |
 
+The input match of lna_sky130 assumes the supply bonding of board_supply, one 1 mm wire on each of VDD and VSS, and holds only with it ([README](../README.md)).
+
 ## rf bench
 
 The rf bench drives the block from port 1 and loads it with port 2. Both ports are ngspice port sources of 50 ohm.
