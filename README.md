@@ -2,7 +2,7 @@
 
 kouzin sizes, draws and signs off one narrow-band LNA topology on two open PDKs: an inductively degenerated cascode common-source stage whose input is matched to 50 ohm through its own ESD diodes and pad. The builds are lna_sky130 (SKY130, 2.4 GHz, 1.8 V) and lna_sg13g2 (IHP SG13G2, 5.25 GHz, 1.2 V). The product is the Python package kouzin together with the blocks it sizes, each with its sizes file, schematic, layout, benches and sign-off configuration.
 
-lna_sky130 is sized by `kouzin size` from the parasitics that `kouzin readback` takes from its extraction, and signoff extracts it with wiring resistance and feeds its supply through bondwires. It still misses S11 and S21 at some corners. Its figures hold with VDD and VSS each bonded by one 1 mm wire, as in the board model. The input's return current flows through the VSS wire, so a longer supply wire detunes the match. With 2 mm wires S11 misses its limit even at tt and 27 C, and mu falls below 1 in the band. The design equations, the device characterisation of both kits and the zin comparison are code. lna_sg13g2 is sized by `kouzin size`, drawn, and signed off in CI with capacitance only, because Magic's resistance extraction fails on its diodes. It misses S11, S21 and NF by far; S21 is out of reach with its pad and diode capacitance ([Sizing of lna_sg13g2](docs/sizing-sg13g2.md)). Most benches of both builds are not built yet. `signoff/pending` lists every open item, and CI prints it.
+lna_sky130 is sized by `kouzin size` from the parasitics that `kouzin readback` takes from its extraction, and signoff extracts it with wiring resistance and feeds its supply through bondwires. It still misses S11 and S21 at some corners. Its figures hold with VDD and VSS each bonded by one 1 mm wire, as in the board model. The input's return current flows through the VSS wire, so a longer supply wire detunes the match. With 2 mm wires S11 misses its limit even at tt and 27 C, and mu falls below 1 in the band (runs reported with issue 19 on the extracted block of pass 4, in the message of commit 10e8cec, not repeated here). The design equations, the device characterisation of both kits and the zin comparison are code. lna_sg13g2 is sized by `kouzin size`, drawn, and signed off in CI with capacitance only, because Magic's resistance extraction fails on its diodes. It misses S11, S21 and NF by far; S21 is out of reach with its pad and diode capacitance ([Sizing of lna_sg13g2](docs/sizing-sg13g2.md)). Most benches of both builds are not built yet. `signoff/pending` lists every open item, and CI prints it.
 
 ## Commands
 

@@ -16,4 +16,4 @@ The supply ramps from zero in 10 ns, 10 us and 10 ms, at every corner and at -40
 
 ## Hand-over views
 
-The `.s2p` and the Verilog-A model are taken at RFIN and RFOUT, with Ls included and Lg and the DC blocks excluded, and the datasheet states that reference plane. Beside that reference plane, the datasheet of lna_sky130 states that its figures hold only with VDD and VSS each bonded by one 1 mm wire, as in the board model ([README](../README.md)). On SG13G2 both views include the ESD capacitance that the antenna-diode models hide at RF and that the benches add at RFIN, so that a user who matches the view finds the right Lg. At gm = 29 mS, Ct = 103 fF, Ls = 0.5 nH and a true Cp of 100 fF, `python docs/calc/second_review.py` gives 4.67 nH, a view that lacks 60 fF gives 6.49 nH, and that Lg on the real die leaves S11 at -5.3 dB.
+The `.s2p` and the Verilog-A model are taken at RFIN and RFOUT, with Ls included and Lg and the DC blocks excluded, and the datasheet states that reference plane. Beside that reference plane, the datasheet of lna_sky130 states the supply bonding that its figures need, as the [README](../README.md) gives it. On SG13G2 both views include the ESD capacitance that the antenna-diode models hide at RF and that the benches add at RFIN, so that a user who matches the view finds the right Lg. At gm = 29 mS, Ct = 103 fF, Ls = 0.5 nH and a true Cp of 100 fF, `python docs/calc/second_review.py` gives 4.67 nH, a view that lacks 60 fF gives 6.49 nH, and that Lg on the real die leaves S11 at -5.3 dB.
